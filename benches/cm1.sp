@@ -8,7 +8,7 @@
 
 * core composed from its leaves, probe between vo1 and the MC gates
 x1 vdd 0 vip vim vo1p vo1m xp xm vbn vbp vcn ed_stage1
-x2 vddo 0 vo1p vo1m outp outm vcmfb ed_stage2
+x2 vdd vddo 0 vo1p vo1m outp outm vcmfb ed_stage2
 x3 vdd 0 outp outm vocm vbn vcmfb ed_cmfb
 vtianp xp vo1p dc 0 ac {tian}
 itianp 0 xp dc 0 ac {1-tian}

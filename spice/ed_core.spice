@@ -3,6 +3,6 @@
 .subckt ed_core vdd vddo vss vip vim outp outm vocm vbn vbp vcn
 * replica bleed gates tied to the first-stage outputs here
 x1 vdd vss vip vim vo1p vo1m vo1p vo1m vbn vbp vcn ed_stage1
-x2 vddo vss vo1p vo1m outp outm vcmfb ed_stage2
+x2 vdd vddo vss vo1p vo1m outp outm vcmfb ed_stage2
 x3 vdd vss outp outm vocm vbn vcmfb ed_cmfb
 .ends

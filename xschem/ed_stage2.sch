@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {Output stage: lvt PMOS common source, degenerated NMOS loads, Miller RC} 0 -700 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -400 -640 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vddo}
 C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -520 0 0 {name=p3 lab=vo1p}
@@ -12,17 +13,17 @@ C {devices/iopin.sym} -400 -480 0 0 {name=p4 lab=vo1m}
 C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=outp}
 C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=outm}
 C {devices/iopin.sym} -400 -360 0 0 {name=p7 lab=vcmfb}
-T {gm/Id near 6.5, L 0.75 holds the replica error} 0 -560 0 0 0.2 0.2 {}
+T {gm/Id near 6.5, L 0.75 holds the replica error; well on vdd, shared with MC1 and MC2} 0 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -480 0 0 {name=M13 W=100 L=0.75 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -450 0 1 {name=l1 lab=outp}
 C {devices/lab_pin.sym} -20 -480 0 0 {name=l2 lab=vo1m}
 C {devices/lab_pin.sym} 20 -510 0 1 {name=l3 lab=vddo}
-C {devices/lab_pin.sym} 20 -480 0 1 {name=l4 lab=vddo}
+C {devices/lab_pin.sym} 20 -480 0 1 {name=l4 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -480 0 0 {name=M11 W=100 L=0.75 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -450 0 1 {name=l5 lab=outm}
 C {devices/lab_pin.sym} 280 -480 0 0 {name=l6 lab=vo1p}
 C {devices/lab_pin.sym} 320 -510 0 1 {name=l7 lab=vddo}
-C {devices/lab_pin.sym} 320 -480 0 1 {name=l8 lab=vddo}
+C {devices/lab_pin.sym} 320 -480 0 1 {name=l8 lab=vdd}
 T {loads, gm/Id near 10} 0 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -280 0 0 {name=M14 W=72 L=1 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -310 0 1 {name=l9 lab=outp}
