@@ -7,8 +7,8 @@
 .param tian=1
 
 * amplifier composed from its blocks, probe between the core outputs and the feedback network
-xcore vdd vddo 0 vip vim xp xm vocm vbn vbp vcn ed_core
-xbias vdd 0 ibias vbn vbp vcn ed_bias
+xcore vdd vddo 0 vip vim xp xm vocm vbn vbp ed_core
+xbias vdd 0 ibias vbn vbp ed_bias
 xrnet inp inm vip vim outp outm 0 ed_rnet
 vtianp xp outp dc 0 ac {tian}
 itianp 0 xp dc 0 ac {1-tian}

@@ -67,7 +67,7 @@ def expected(path, name, top_nets):
 
 CORE = ROOT / "spice" / "ed_core.spice"
 DRIVE = ROOT / "spice" / "eupnea_drive.spice"
-CORE_NETS = ["vdd", "vddo", "vss", "vip", "vim", "outp", "outm", "vocm", "vbn", "vbp", "vcn"]
+CORE_NETS = ["vdd", "vddo", "vss", "vip", "vim", "outp", "outm", "vocm", "vbn", "vbp"]
 DRIVE_NETS = ["vdd", "vddo", "vss", "inp", "inm", "outp", "outm", "vocm", "ibias"]
 
 

@@ -4,13 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {Bias: mirrors from the 20 uA bench current and the cascode bias} 0 -700 0 0 0.4 0.4 {}
+T {Bias: mirrors from the 20 uA bench current} 0 -700 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -520 0 0 {name=p3 lab=ibias}
 C {devices/iopin.sym} -400 -480 0 0 {name=p4 lab=vbn}
 C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=vbp}
-C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=vcn}
 T {input diode, 4 units of W 4 L 2} 0 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=MB1 W=16 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l1 lab=ibias}
@@ -36,30 +35,6 @@ C {devices/lab_pin.sym} 320 -250 0 1 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} 280 -280 0 0 {name=l15 lab=vbp}
 C {devices/lab_pin.sym} 320 -310 0 1 {name=l16 lab=vdd}
 C {devices/lab_pin.sym} 320 -280 0 1 {name=l17 lab=vdd}
-T {vcn: a replica of vo1 less about 0.25 V, plus one cascode VGS} 600 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -480 0 0 {name=MB4 W=20 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -450 0 1 {name=l18 lab=vcn}
-C {devices/lab_pin.sym} 580 -480 0 0 {name=l19 lab=vbp}
-C {devices/lab_pin.sym} 620 -510 0 1 {name=l20 lab=vdd}
-C {devices/lab_pin.sym} 620 -480 0 1 {name=l21 lab=vdd}
-T {cascode replica at the cascode density} 600 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -280 0 0 {name=MB5 W=16 L=0.35 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 -310 0 1 {name=l22 lab=vcn}
-C {devices/lab_pin.sym} 580 -280 0 0 {name=l23 lab=vcn}
-C {devices/lab_pin.sym} 620 -250 0 1 {name=l24 lab=nca}
-C {devices/lab_pin.sym} 620 -280 0 1 {name=l25 lab=vss}
-T {MC replica at 3x its density} 900 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -280 0 0 {name=MB6 W=1.92 L=0.75 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 -250 0 1 {name=l26 lab=nca}
-C {devices/lab_pin.sym} 880 -280 0 0 {name=l27 lab=nca}
-C {devices/lab_pin.sym} 920 -310 0 1 {name=l28 lab=vdd}
-C {devices/lab_pin.sym} 920 -280 0 1 {name=l29 lab=vdd}
-T {sink for both, 2 units} 600 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -80 0 0 {name=MB7 W=32 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -110 0 1 {name=l30 lab=nca}
-C {devices/lab_pin.sym} 580 -80 0 0 {name=l31 lab=vbn}
-C {devices/lab_pin.sym} 620 -50 0 1 {name=l32 lab=vss}
-C {devices/lab_pin.sym} 620 -80 0 1 {name=l33 lab=vss}
 T {wire load estimates} 900 -160 0 0 0.2 0.2 {}
 C {devices/capa.sym} 900 -80 0 0 {name=Cw1 m=1 value=30f}
 C {devices/lab_pin.sym} 900 -110 0 0 {name=l34 lab=vbn}
@@ -67,6 +42,3 @@ C {devices/lab_pin.sym} 900 -50 0 0 {name=l35 lab=vss}
 C {devices/capa.sym} 1060 -80 0 0 {name=Cw2 m=1 value=30f}
 C {devices/lab_pin.sym} 1060 -110 0 0 {name=l36 lab=vbp}
 C {devices/lab_pin.sym} 1060 -50 0 0 {name=l37 lab=vss}
-C {devices/capa.sym} 1220 -80 0 0 {name=Cw3 m=1 value=20f}
-C {devices/lab_pin.sym} 1220 -110 0 0 {name=l38 lab=vcn}
-C {devices/lab_pin.sym} 1220 -50 0 0 {name=l39 lab=vss}

@@ -21,31 +21,31 @@ C {sky130_fd_pr/res_high_po.sym} 320 -480 0 0 {name=RCM2 W=0.35 L=107 model=res_
 C {devices/lab_pin.sym} 320 -510 0 1 {name=l4 lab=outm}
 C {devices/lab_pin.sym} 320 -450 0 1 {name=l5 lab=vcmd}
 C {devices/lab_pin.sym} 300 -480 0 0 {name=l6 lab=vss}
-T {bypass, 0.2 pF} 600 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -480 0 0 {name=CCM1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {bypass, 0.4 pF} 600 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -480 0 0 {name=CCM1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -510 0 1 {name=l7 lab=vcmd}
 C {devices/lab_pin.sym} 620 -450 0 1 {name=l8 lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -480 0 0 {name=CCM2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -480 0 0 {name=CCM2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -510 0 1 {name=l9 lab=vcmd}
 C {devices/lab_pin.sym} 920 -450 0 1 {name=l10 lab=outm}
-T {mirror, lvt for headroom at slow_cold} 0 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -280 0 0 {name=MA3 W=24 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror, lvt for headroom at slow_cold, L 2 for the systematic offset} 0 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -280 0 0 {name=MA3 W=20 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l11 lab=nd}
 C {devices/lab_pin.sym} -20 -280 0 0 {name=l12 lab=nd}
 C {devices/lab_pin.sym} 20 -310 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 20 -280 0 1 {name=l14 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -280 0 0 {name=MA4 W=24 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -280 0 0 {name=MA4 W=20 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -250 0 1 {name=l15 lab=vcmfb}
 C {devices/lab_pin.sym} 280 -280 0 0 {name=l16 lab=nd}
 C {devices/lab_pin.sym} 320 -310 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 320 -280 0 1 {name=l18 lab=vdd}
-T {pair, detector on the diode side} 0 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -80 0 0 {name=MA1 W=16 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {pair, detector on the diode side, L 3 for gain} 0 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -80 0 0 {name=MA1 W=16 L=3 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l19 lab=nd}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l20 lab=vcmd}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l21 lab=ns}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l22 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -80 0 0 {name=MA2 W=16 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -80 0 0 {name=MA2 W=16 L=3 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -110 0 1 {name=l23 lab=vcmfb}
 C {devices/lab_pin.sym} 280 -80 0 0 {name=l24 lab=vocm}
 C {devices/lab_pin.sym} 320 -50 0 1 {name=l25 lab=ns}

@@ -15,7 +15,6 @@ C {devices/iopin.sym} -400 -360 0 0 {name=p7 lab=vmcp}
 C {devices/iopin.sym} -400 -320 0 0 {name=p8 lab=vmcm}
 C {devices/iopin.sym} -400 -280 0 0 {name=p9 lab=vbn}
 C {devices/iopin.sym} -400 -240 0 0 {name=p10 lab=vbp}
-C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=vcn}
 T {loads, I0/2 each: 4 bias units, L 1 for ro} 0 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=M3 W=80 L=1 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -450 0 1 {name=l1 lab=vo1m}
@@ -49,23 +48,34 @@ C {devices/lab_pin.sym} 320 -110 0 1 {name=l21 lab=d2}
 C {devices/lab_pin.sym} 280 -80 0 0 {name=l22 lab=vim}
 C {devices/lab_pin.sym} 320 -50 0 1 {name=l23 lab=tail}
 C {devices/lab_pin.sym} 320 -80 0 1 {name=l24 lab=vss}
-T {oversized tail, I0 + 2 Ix: 17 bias units} 0 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=M0 W=272 L=2 nf=68 mult=1 model=nfet_01v8 spiceprefix=X}
+T {oversized tail, I0 + 2 Ix + the cascode bias: 18 bias units} 0 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=M0 W=288 L=2 nf=72 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l25 lab=tail}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l28 lab=vss}
-T {replica bleed: M11 finger and length, 1:4} 600 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -280 0 0 {name=MC1 W=25 L=0.75 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {replica bleed: M11 finger and length, 1:4, wide for vo1 headroom} 600 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -280 0 0 {name=MC1 W=50 L=0.75 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -250 0 1 {name=l29 lab=tail}
 C {devices/lab_pin.sym} 580 -280 0 0 {name=l30 lab=vmcp}
 C {devices/lab_pin.sym} 620 -310 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 620 -280 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -280 0 0 {name=MC2 W=25 L=0.75 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -280 0 0 {name=MC2 W=50 L=0.75 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l33 lab=tail}
 C {devices/lab_pin.sym} 880 -280 0 0 {name=l34 lab=vmcm}
 C {devices/lab_pin.sym} 920 -310 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 920 -280 0 1 {name=l36 lab=vdd}
+T {cascode bias: one bias unit through a regular-Vt diode on the tail, so vcn follows the input common mode} 1200 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -480 0 0 {name=M5 W=20 L=1 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -450 0 1 {name=l43 lab=vcn}
+C {devices/lab_pin.sym} 1180 -480 0 0 {name=l44 lab=vbp}
+C {devices/lab_pin.sym} 1220 -510 0 1 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} 1220 -480 0 1 {name=l46 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -280 0 0 {name=M6 W=2 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -310 0 1 {name=l47 lab=vcn}
+C {devices/lab_pin.sym} 1180 -280 0 0 {name=l48 lab=vcn}
+C {devices/lab_pin.sym} 1220 -250 0 1 {name=l49 lab=tail}
+C {devices/lab_pin.sym} 1220 -280 0 1 {name=l50 lab=vss}
 T {wire load estimates} 600 -40 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 40 0 0 {name=Cw1 m=1 value=30f}
 C {devices/lab_pin.sym} 600 10 0 0 {name=l37 lab=vo1p}
