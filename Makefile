@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlist test unit signoff tools clean
+.PHONY: all netlist test unit signoff rz-sweep tools clean
 
 all: netlist build/requirements.stamp
 	signoff sim signoff/eupnea.toml step --corner tt
@@ -34,6 +34,10 @@ unit: netlist build/requirements.stamp
 
 signoff: netlist build/requirements.stamp
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# outside CI: loop and step with Rz1 and Rz2 at 80% and 120%, written to doc/rz_sweep.rst
+rz-sweep: tools build/requirements.stamp
+	$(PYTHON) scripts/rz_sweep.py
 
 build/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -30,8 +30,9 @@ covers it now. A case whose cover is not built yet is on the pending list.
        first stage leaves the amplifier at 53 to 58 dB.
      - blocking
      - The pair is cascoded by M1c and M2c from vcn, and M3 and M4 are long.
-     - aol at every corner and both source common modes (locked row). The stage-level .ac
-       printing gm and gds is not built yet.
+     - aol at every corner and both source common modes (locked row). The stage_ac
+       testbench prints each stage's loaded gain and the gm and gds of the main devices,
+       and its rows are not in the sign-off configuration yet.
    * - R3
      - cm2 at every corner: vo1 held at about 1/gm_MC makes the output common-mode node see
        about 7 pF per side, and a plain 5T OTA with vcmfb as a second high-impedance node
@@ -69,15 +70,17 @@ covers it now. A case whose cover is not built yet is on the pending list.
      - serious
      - M11, M13 and MC at L 0.75 um and moderate gm/Id. The remaining 9% shortfall is
        absorbed in the tail current, and the cascode under MC was not needed.
-     - iq_output with 30 samples at every corner (locked), loop at every corner. The run
-       with Rz at its resistor corners is not made yet.
+     - iq_output with 30 samples at every corner (locked), loop at every corner.
+       ``make rz-sweep`` runs loop and step outside CI with Rz1 and Rz2 at 80% and 120% at
+       every corner, and writes the Nulling resistor sweep page.
    * - R8
      - model_settling: near a ring crossing the 0.1% time of a two-pole fit moves by 15%
        or more per degree of margin.
      - serious
      - The model is to use the measured T(jw) from the end of slewing. The differential
        margin stays above 70 degrees at every corner.
-     - not built yet (model and its tests, the Rz sweep target).
+     - not built yet (model and its tests, and the model in the Rz sweep, which records
+       the transistors only).
    * - R9
      - noise at slow: res_high_po with its temperature coefficient puts the resistors at
        16.4 nV/rtHz, about 19 in all.

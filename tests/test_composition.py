@@ -1,4 +1,4 @@
-"""The loop benches compose the amplifier from its blocks, so they must equal it apart from the probe."""
+"""The loop and stage benches compose the amplifier from its blocks, so they must equal it apart from the probe."""
 
 import re
 from pathlib import Path
@@ -39,18 +39,25 @@ def subcircuit(path, name):
     return ports, instances
 
 
-def composed(path, cells):
-    """The instances of CELLS at the top of a deck, with every probe source taken out and its nodes joined."""
-    instances, joined = {}, {}
+def composed(path, cells, probe=True):
+    """The instances of CELLS at the top of a deck, with every probe source taken out and its nodes joined.
+
+    A deck must hold a Tian probe when PROBE is true, and must hold none when it is false.
+    """
+    instances, joined, probes = {}, {}, []
     for line in spice_lines(path.read_text()):
         words = line.split()
         name = words[0].lower()
+        if name.startswith(("vtian", "itian")):
+            probes.append(name)
         if name.startswith("vtian"):
             joined[words[1]] = words[2]
         elif name[0] == "x" and words[-1] in cells:
             instances[name] = (words[-1], tuple(words[1:-1]))
-    if not joined:
+    if probe and not joined:
         raise AssertionError(f"{path} holds no Tian probe")
+    if not probe and probes:
+        raise AssertionError(f"{path} holds a Tian probe ({', '.join(probes)})")
 
     def node(net):
         net = joined.get(net, net)
@@ -75,6 +82,12 @@ DRIVE_NETS = ["vdd", "vddo", "vss", "inp", "inm", "outp", "outm", "vocm", "ibias
 def test_common_mode_bench_composes_ed_core(bench):
     core = expected(CORE, "ed_core", CORE_NETS)
     deck = composed(ROOT / "benches" / f"{bench}.sp", {cell for cell, _ in core.values()})
+    assert deck == core
+
+
+def test_stage_bench_composes_ed_core_without_probe():
+    core = expected(CORE, "ed_core", CORE_NETS)
+    deck = composed(ROOT / "benches" / "stage_ac.sp", {cell for cell, _ in core.values()}, probe=False)
     assert deck == core
 
 
@@ -103,3 +116,22 @@ def test_deck_without_probe_fails(tmp_path):
     (tmp_path / "cm2.sp").write_text(re.sub(r"(?m)^[vi]tian.*\n", "", deck))
     with pytest.raises(AssertionError, match="no Tian probe"):
         composed(tmp_path / "cm2.sp", {"ed_stage1", "ed_stage2", "ed_cmfb"})
+
+
+def test_probe_in_stage_bench_fails(tmp_path):
+    deck = (ROOT / "benches" / "stage_ac.sp").read_text()
+    probed = deck.replace("x2 vdd vddo 0 vo1p vo1m outp outm vcmfb ed_stage2",
+                          "x2 vdd vddo 0 vo1p vo1m outp outm xc ed_stage2\nvtian xc vcmfb dc 0 ac 1", 1)
+    assert probed != deck
+    (tmp_path / "stage_ac.sp").write_text(probed)
+    with pytest.raises(AssertionError, match="holds a Tian probe"):
+        composed(tmp_path / "stage_ac.sp", {"ed_stage1", "ed_stage2", "ed_cmfb"}, probe=False)
+
+
+def test_swapped_tie_in_stage_bench_is_caught(tmp_path):
+    deck = (ROOT / "benches" / "stage_ac.sp").read_text()
+    swapped = deck.replace("vo1p vo1m vo1p vo1m vbn", "vo1p vo1m vo1m vo1p vbn", 1)
+    assert swapped != deck
+    (tmp_path / "stage_ac.sp").write_text(swapped)
+    core = expected(CORE, "ed_core", CORE_NETS)
+    assert composed(tmp_path / "stage_ac.sp", {cell for cell, _ in core.values()}, probe=False) != core

@@ -38,15 +38,14 @@ def test_complex_vectors_match_the_rc_response(layouts):
     assert table.scale[0] == pytest.approx(1e6) and table.scale[-1] == pytest.approx(1e10)
 
 
-@pytest.mark.parametrize("name", ["ac_two_single.txt", "ac_two_names.txt", "ac_two_single_names.txt"])
-def test_single_scale_and_names_read_the_same(layouts, name):
-    reference = read_wrdata(layouts / "ac_two.txt", 2, complex_values=True)
-    table = read_wrdata(layouts / name, 2, complex_values=True)
-    assert np.array_equal(table.scale, reference.scale)
-    for vector, expected in zip(table.vectors, reference.vectors):
-        assert np.array_equal(vector, expected)
-    if "names" in name:
-        assert table.names[:3] == ["frequency", "v(out)", "v(out)"]
+@pytest.mark.parametrize("name, message", [
+    ("ac_two_single.txt", "5 columns, expected 6"),
+    ("ac_two_names.txt", "line 1: could not convert string 'frequency'"),
+    ("ac_two_single_names.txt", "line 1: could not convert string 'frequency'"),
+])
+def test_single_scale_and_names_are_refused(layouts, name, message):
+    with pytest.raises(DataError, match=message):
+        read_wrdata(layouts / name, 2, complex_values=True)
 
 
 def test_wrong_count_or_kind_fails(layouts):
@@ -81,21 +80,36 @@ def test_good_file(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("", "empty"),
     ("  \n\n", "empty"),
-    (GOOD.replace("3.0e+00", "3.0x+00"), "line 2: cannot parse"),
-    (GOOD.replace("3.0e+00", "1_0"), "line 2: cannot parse"),
+    (GOOD.replace("3.0e+00", "3.0x+00"), "line 2: could not convert string '3.0x"),
+    (GOOD.replace("3.0e+00", "1_0"), "line 2: could not convert string '1_0'"),
     (GOOD.replace("3.0e+00", "nan"), "line 2: .* not finite"),
     (GOOD.replace("3.0e+00", "-inf"), "not finite"),
-    (GOOD + " 2.0e-09  5.0e+00  2.0e-09 \n", "line 3: 3 columns"),
-    (GOOD.replace("\n 1.0", "\n\n 1.0"), "line 2: 0 columns"),
+    (GOOD + " 2.0e-09  5.0e+00  2.0e-09 \n", "line 3: the number of columns changed from 4 to 3"),
+    (GOOD.replace("\n 1.0", "\n\n 1.0"), "line 2: empty line"),
     (GOOD.replace(" 1.0e-09  4.0", " 2.0e-09  4.0"), "scale column of vector 2"),
     (GOOD + " 1.0e-09  5.0e+00  1.0e-09  6.0e+00 \n", "line 3: scale is not strictly increasing"),
-    (" time v(a) time \n" + GOOD, "header names 3"),
-    (" time v(a) \n" + GOOD, "line 1: header"),
+    (" time v(a) time \n" + GOOD, "line 1: could not convert string 'time'"),
+    (" time v(a) \n" + GOOD, "line 1: could not convert string 'time'"),
     (" 0.0e+00  1.0e+00  0.0e+00  2.0e+00  3.0e+00 \n", "5 columns, expected 4"),
 ])
 def test_bad_file_fails(tmp_path, text, message):
     with pytest.raises(DataError, match=message):
         read_wrdata(write(tmp_path, text), 2)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    GOOD.replace("3.0e+00", "3.0x+00"),
+    GOOD + " 2.0e-09  5.0e+00  2.0e-09 \n",
+    GOOD.replace("3.0e+00", "inf"),
+    b"\xff\xfe\x00\x01",
+])
+def test_failure_is_one_line_naming_the_file(tmp_path, text):
+    path = write(tmp_path, text, "wb" if isinstance(text, bytes) else "w")
+    with pytest.raises(DataError) as raised:
+        read_wrdata(path, 2)
+    message = str(raised.value)
+    assert message.startswith(f"{path}: ") and "\n" not in message
 
 
 def test_binary_and_missing_files_fail(tmp_path):

@@ -5,6 +5,7 @@ import math
 import re
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -17,42 +18,33 @@ class DataError(Exception):
 class Table:
     scale: np.ndarray
     vectors: list
-    names: list = None
 
 
-_FLOAT = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
-_NONFINITE = re.compile(r"^[+-]?(?:nan|inf|infinity)$", re.IGNORECASE)
+# loadtxt counts rows from 0 in a conversion error and from 1 when the column count changes
+_BAD_VALUE = re.compile(r"^(.*) at row (\d+), column \d+\.?$")
+_BAD_WIDTH = re.compile(r"^(.*) at row (\d+);")
 
 
-def _parse_float(text, path, number):
-    if _NONFINITE.match(text):
-        raise DataError(f"{path}: line {number}: value {text!r} is not finite")
-    if not _FLOAT.match(text):
-        raise DataError(f"{path}: line {number}: cannot parse {text!r} as a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise DataError(f"{path}: line {number}: value {text!r} is not finite")
-    return value
+def _loadtxt_error(path, error):
+    message = " ".join(str(error).split())
+    match = _BAD_VALUE.match(message)
+    if match:
+        return DataError(f"{path}: line {int(match.group(2)) + 1}: {match.group(1)}")
+    match = _BAD_WIDTH.match(message)
+    if match:
+        return DataError(f"{path}: line {match.group(2)}: {match.group(1)}")
+    return DataError(f"{path}: {message}")
 
 
 def read_wrdata(path, count, complex_values=False):
-    """Read COUNT vectors written by `wrdata`.
-
-    ngspice writes one row per scale point. By default every vector is
-    preceded by its own copy of the scale column (time or frequency), and a
-    complex vector takes two columns, real then imaginary. With
-    `set wr_singlescale` the scale is written once, and with
-    `set wr_vecnames` the first line holds the column names. All four
-    variants are accepted. Any other line that does not parse is an error.
-    """
+    """Read COUNT vectors that `wrdata` wrote, each after its own copy of the scale column."""
     width = 2 if complex_values else 1
-    repeated = count * (1 + width)
-    single = 1 + count * width
+    step = 1 + width
+    expected = count * step
     kind = "complex" if complex_values else "real"
 
     try:
-        with open(path, encoding="ascii") as handle:
-            lines = handle.read().splitlines()
+        lines = Path(path).read_text(encoding="ascii").splitlines()
     except FileNotFoundError:
         raise DataError(f"{path}: no such file") from None
     except UnicodeDecodeError:
@@ -60,64 +52,45 @@ def read_wrdata(path, count, complex_values=False):
     except OSError as error:
         raise DataError(f"{path}: {error.strerror}") from None
 
-    # trailing empty lines only
     while lines and not lines[-1].strip():
         lines.pop()
     if not lines:
         raise DataError(f"{path}: file is empty")
 
-    names = None
-    first = lines[0].split()
-    if first and not _looks_numeric(first[0]):
-        if len(first) not in (repeated, single) or any(_looks_numeric(token) for token in first):
-            raise DataError(f"{path}: line 1: header does not match {count} {kind} vector(s)")
-        names = first
-        lines = lines[1:]
-        if not lines:
-            raise DataError(f"{path}: file holds a header but no data")
+    # loadtxt would skip a blank line silently, so a file cut and joined could pass
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            raise DataError(f"{path}: line {number}: empty line inside the data")
 
-    columns = len(lines[0].split())
-    if names and len(names) != columns:
-        raise DataError(f"{path}: line 2: {columns} columns, but the header names {len(names)}")
-    if columns not in (repeated, single):
-        raise DataError(
-            f"{path}: line {2 if names else 1}: {columns} columns, expected {repeated} "
-            f"(or {single} with one scale column) for {count} {kind} vector(s)")
+    try:
+        data = np.loadtxt(lines, dtype=float, comments=None, ndmin=2)
+    except ValueError as error:
+        raise _loadtxt_error(path, error) from None
 
-    start = 2 if names else 1
-    rows = []
-    for offset, line in enumerate(lines):
-        number = start + offset
-        tokens = line.split()
-        if len(tokens) != columns:
-            raise DataError(f"{path}: line {number}: {len(tokens)} columns, expected {columns}")
-        rows.append([_parse_float(token, path, number) for token in tokens])
-    data = np.array(rows, dtype=float)
+    columns = data.shape[1]
+    if columns != expected:
+        raise DataError(f"{path}: {columns} columns, expected {expected} for {count} {kind} vector(s)")
 
-    if columns == repeated and count > 1:
-        step = 1 + width
-        scale = data[:, 0]
-        for index in range(1, count):
-            if not np.array_equal(data[:, index * step], scale):
-                raise DataError(f"{path}: scale column of vector {index + 1} differs from the first")
-        blocks = [data[:, index * step + 1:(index + 1) * step] for index in range(count)]
-    else:
-        scale = data[:, 0]
-        blocks = [data[:, 1 + index * width:1 + (index + 1) * width] for index in range(count)]
+    finite = np.isfinite(data)
+    if not finite.all():
+        row, column = np.argwhere(~finite)[0]
+        raise DataError(f"{path}: line {row + 1}: value {data[row, column]} is not finite")
 
-    if len(scale) > 1 and np.any(np.diff(scale) <= 0):
-        bad = int(np.argmax(np.diff(scale) <= 0)) + start + 1
-        raise DataError(f"{path}: line {bad}: scale is not strictly increasing")
+    scale = data[:, 0]
+    for index in range(1, count):
+        if not np.array_equal(data[:, index * step], scale):
+            raise DataError(f"{path}: scale column of vector {index + 1} differs from the first")
 
+    falling = np.flatnonzero(np.diff(scale) <= 0)
+    if len(falling):
+        raise DataError(f"{path}: line {falling[0] + 2}: scale is not strictly increasing")
+
+    blocks = [data[:, index * step + 1:(index + 1) * step] for index in range(count)]
     if complex_values:
         vectors = [block[:, 0] + 1j * block[:, 1] for block in blocks]
     else:
         vectors = [block[:, 0] for block in blocks]
-    return Table(scale, vectors, names)
-
-
-def _looks_numeric(token):
-    return bool(_FLOAT.match(token) or _NONFINITE.match(token))
+    return Table(scale, vectors)
 
 
 # SPICE numbers

@@ -1,0 +1,328 @@
+#!/usr/bin/env python3
+"""Loop and step testbenches with the nulling resistors Rz1 and Rz2 at 80%, 100% and 120%."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import textwrap
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SWEEP = ROOT / "build" / "rz-sweep"
+RECORD = ROOT / "doc" / "rz_sweep.rst"
+CONFIG = "signoff/eupnea.toml"
+SCHEMATIC = "xschem/ed_stage2.sch"
+NETLIST = "build/netlist/ed_stage2.spice"
+RESISTORS = ("Rz1", "Rz2")
+SCALES = (80, 100, 120)
+SOURCE_CM = ("0.85", "0.95")
+FIGURES = {"loop": ("pm_deg", "ugf_mhz"), "step": ("settle_ns",)}
+WORST = {"pm_deg": min, "ugf_mhz": min, "settle_ns": max}
+PARALLEL = 2
+COMMAND = "make rz-sweep"
+
+
+@dataclass
+class Run:
+    scale: int
+    corner: str
+    bench: str
+    values: dict = field(default_factory=dict)
+    missed: list = field(default_factory=list)
+    failure: str = ""
+    log: Path = None
+
+
+# configuration and schematic
+
+def corners(config):
+    """The [[corner]] tables of a configuration and the files that it includes."""
+    found, pending = [], [config]
+    while pending:
+        data = tomllib.loads((ROOT / pending.pop(0)).read_text())
+        found += data.get("corner", [])
+        include = data.get("include", [])
+        pending += [include] if isinstance(include, str) else include
+    if not found:
+        raise SystemExit(f"rz_sweep: no corners in {config}")
+    return found
+
+
+def resistor_lines(text):
+    """Line index and (W, L) of each Rz instance in the schematic."""
+    found = {}
+    for index, line in enumerate(text.splitlines()):
+        for name in RESISTORS:
+            if re.search(rf"\{{name={name}\s", line):
+                width = re.search(r"\sW=([0-9.]+)", line)
+                length = re.search(r"\sL=([0-9.]+)", line)
+                if not (width and length):
+                    raise SystemExit(f"rz_sweep: {name} in {SCHEMATIC} has no plain W and L")
+                found[name] = (index, float(width.group(1)), float(length.group(1)))
+    missing = [name for name in RESISTORS if name not in found]
+    if missing:
+        raise SystemExit(f"rz_sweep: {', '.join(missing)} not found in {SCHEMATIC}")
+    sizes = {(width, length) for _, width, length in found.values()}
+    if len(sizes) != 1:
+        raise SystemExit(f"rz_sweep: {' and '.join(RESISTORS)} are drawn at different sizes")
+    return found, sizes.pop()
+
+
+def with_length(text, found, length):
+    lines = text.splitlines(keepends=True)
+    for index, _, _ in found.values():
+        lines[index] = re.sub(r"(\sL=)[0-9.]+", rf"\g<1>{length:g}", lines[index], count=1)
+    return "".join(lines)
+
+
+# resistance against length
+
+def resistance_fit(width, length):
+    """Ohm at the drawn length and per um of length, from the kit's res_high_po model at tt, 27 C.
+
+    The head resistance does not scale with length, so the lengths for 80% and 120% are
+    solved from this straight line rather than scaled directly.
+    """
+    folder = SWEEP / "resistance"
+    folder.mkdir(parents=True, exist_ok=True)
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    deck = folder / "rz.sp"
+    deck.write_text(f"""* Rz resistance at its drawn length and 1 um longer
+.lib {library} tt
+.temp 27
+vdrawn drawn 0 1
+xdrawn drawn 0 0 sky130_fd_pr__res_high_po w={width:g} l={length:g}
+vlonger longer 0 1
+xlonger longer 0 0 sky130_fd_pr__res_high_po w={width:g} l={length + 1:g}
+.control
+set num_threads=1
+op
+let drawn_ohm = -1/i(vdrawn)
+let longer_ohm = -1/i(vlonger)
+print drawn_ohm longer_ohm
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / "rz.log").write_text(result.stdout + result.stderr)
+    printed = dict(re.findall(r"^(\w+_ohm) = (\S+)$", result.stdout, re.MULTILINE))
+    if result.returncode != 0 or set(printed) != {"drawn_ohm", "longer_ohm"}:
+        raise SystemExit(f"rz_sweep: the resistance run failed, see {folder / 'rz.log'}")
+    drawn = float(printed["drawn_ohm"])
+    return drawn, float(printed["longer_ohm"]) - drawn
+
+
+def lengths(width, length):
+    drawn, slope = resistance_fit(width, length)
+    sized = {}
+    for scale in SCALES:
+        target = length if scale == 100 else round(length + (scale / 100 - 1) * drawn / slope, 2)
+        sized[scale] = (target, drawn + slope * (target - length))
+    return drawn, sized
+
+
+# copies of the project
+
+def prepare(scale, found, target):
+    copy = SWEEP / str(scale)
+    if copy.exists():
+        shutil.rmtree(copy)
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache"))
+
+    schematic = copy / SCHEMATIC
+    text = schematic.read_text()
+    schematic.write_text(with_length(text, found, target))
+
+    result = subprocess.run(["make", "netlist"], cwd=copy, capture_output=True, text=True)
+    (copy / "build").mkdir(exist_ok=True)
+    (copy / "build" / "netlist.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        return f"make netlist failed in {copy.relative_to(ROOT)}"
+    netlist = (copy / NETLIST).read_text()
+    for name in RESISTORS:
+        if not re.search(rf"^X{name} .* L={target:g} ", netlist, re.MULTILINE | re.IGNORECASE):
+            return f"the netlist of {copy.relative_to(ROOT)} does not carry {name} at L {target:g}"
+    return ""
+
+
+def signoff_command(run):
+    return ["signoff", "sim", CONFIG, run.bench, "--corner", run.corner, "--schematic",
+            "-j", "1", "--out", f"build/signoff/rz-{run.bench}-{run.corner}"]
+
+
+def attempt(run):
+    try:
+        return simulate(run)
+    except (OSError, subprocess.SubprocessError) as error:
+        run.failure = f"could not run signoff: {error}"
+        return run
+
+
+def simulate(run):
+    copy = SWEEP / str(run.scale)
+    result = subprocess.run(signoff_command(run), cwd=copy, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    run.log = SWEEP / "logs" / f"{run.scale}-{run.bench}-{run.corner}.log"
+    run.log.write_text(output)
+
+    # figure lines read "BENCH CORNER vicm=0.85: name=value, ...", errors "BENCH CORNER: message"
+    printed, complaints = {}, []
+    for line in output.splitlines():
+        head, separator, tail = line.partition(": ")
+        words = head.split()
+        if not separator or words[:2] != [run.bench, run.corner]:
+            continue
+        if "=" not in tail:
+            complaints.append(tail)
+        where = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+        values = {}
+        for item in tail.split(", "):
+            name, equals, value = item.partition("=")
+            try:
+                values[name] = float(value) if equals else None
+            except ValueError:
+                values[name] = None
+        printed[where.get("vicm")] = values
+
+    for vicm in SOURCE_CM:
+        for name in FIGURES[run.bench]:
+            value = printed.get(vicm, {}).get(name)
+            if value is None:
+                run.failure = f"no {name} at source common mode {vicm} V"
+                if complaints:
+                    run.failure += f" ({complaints[0][:160]})"
+                return run
+    for name in FIGURES[run.bench]:
+        run.values[name] = WORST[name](printed[vicm][name] for vicm in SOURCE_CM)
+
+    run.missed = re.findall(r"^row (\w+), missed", output, re.MULTILINE)
+    if result.returncode != 0 and not run.missed:
+        run.failure = f"signoff exited {result.returncode} without a missed row"
+    return run
+
+
+# record
+
+def cell(run, name):
+    return "**FAILED**" if run.failure else f"{run.values[name]:.1f}"
+
+
+def paragraph(text):
+    return textwrap.fill(" ".join(text.split()), width=88).splitlines() + [""]
+
+
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {item}" for item in row[1:]]
+    return lines + [""]
+
+
+def record(path, corner_table, width, drawn, sized, results):
+    corner_names = [corner["name"] for corner in corner_table]
+    levels = dict.fromkeys(corner["res"] for corner in corner_table if "res" in corner)
+    spread = ", ".join(
+        f"res {level} at {' and '.join(c['name'] for c in corner_table if c.get('res') == level)}"
+        for level in levels)
+
+    lines = [f".. Generated by scripts/rz_sweep.py ({COMMAND}). Run it again rather than editing this file.",
+             "", "Nulling resistor sweep", "======================", ""]
+    lines += paragraph("""
+        Rz1 and Rz2 in ed_stage2 set the zero of the Miller compensation, so the phase margin
+        and the settling time move with their spread. We run the loop and step testbenches with
+        both resistors at 80% and 120% of their drawn value, and at the drawn value, at every
+        corner of the sign-off configuration and at source common modes of 0.85 V and 0.95 V.
+        Each figure is the worst of the two source common modes: the least phase margin, the
+        lowest unity-gain frequency and the longest settling time.""")
+    lines += paragraph(f"""
+        The figures come from the schematic (xschem netlists with the kit's junction areas and
+        estimated wire loads). Each value has its own copy of the project under build/rz-sweep/,
+        in which only the length of Rz1 and Rz2 is changed and the netlists are built again.
+        This page was written by ``{COMMAND}``, which runs scripts/rz_sweep.py outside CI.
+        It ran each testbench at each corner in each copy with""")
+    lines += [".. code-block:: sh", "", "   " + " ".join(signoff_command(Run(0, "CORNER", "BENCH"))), ""]
+
+    lines += ["Resistor values", "---------------", ""]
+    lines += paragraph(f"""
+        The res_high_po head resistance does not scale with length, so the lengths are solved
+        for the resistance in the kit's model at tt and 27 C (width {width:g} um). The resistor
+        corners ({spread}) move Rz on top of these values, together with every other
+        resistor.""")
+    lines += list_table(["Rz", "L (um)", "Resistance at tt (Ohm)"],
+                        [[f"{scale}%", f"{sized[scale][0]:g}",
+                          f"{sized[scale][1]:.0f} ({100 * sized[scale][1] / drawn:.1f}%)"] for scale in SCALES])
+
+    lines += ["Results", "-------", ""]
+    lines += paragraph("""
+        The last column names the sign-off rows of the two testbenches that signoff reports as
+        missed in that run. A run that printed no figure shows as FAILED and is listed below.""")
+    rows, failures = [], []
+    for corner in corner_names:
+        for scale in SCALES:
+            loop, step = results[scale, corner, "loop"], results[scale, corner, "step"]
+            notes = sorted(set(loop.missed + step.missed))
+            notes += [f"{run.bench} FAILED" for run in (loop, step) if run.failure]
+            rows.append([corner, f"{scale}%", cell(loop, "pm_deg"), cell(loop, "ugf_mhz"),
+                         cell(step, "settle_ns"), ", ".join(notes) if notes else "none"])
+            failures += [run for run in (loop, step) if run.failure]
+    lines += list_table(["Corner", "Rz", "pm_deg", "ugf_mhz", "settle_ns", "Rows missed"], rows)
+
+    lines += ["Failed runs", "-----------", ""]
+    if failures:
+        for run in failures:
+            log = run.log.relative_to(ROOT) if run.log else "no log"
+            lines.append(f"- {run.bench} at {run.corner} with Rz at {run.scale}%: {run.failure} ({log}).")
+    else:
+        lines.append("Every run printed its figures at both source common modes.")
+    path.write_text("\n".join(lines).rstrip("\n") + "\n")
+    return failures
+
+
+def main():
+    corner_table = corners(CONFIG)
+    corner_names = [corner["name"] for corner in corner_table]
+    text = (ROOT / SCHEMATIC).read_text()
+    found, (width, length) = resistor_lines(text)
+    drawn, sized = lengths(width, length)
+    for scale in SCALES:
+        target, ohms = sized[scale]
+        print(f"Rz at {scale}%: L {target:g} um, {ohms:.0f} Ohm at tt", flush=True)
+
+    (SWEEP / "logs").mkdir(parents=True, exist_ok=True)
+    runs = []
+    for scale in SCALES:
+        try:
+            failure = prepare(scale, found, sized[scale][0])
+        except (OSError, subprocess.SubprocessError) as error:
+            failure = f"could not prepare the copy: {error}"
+        if failure:
+            print(f"Rz {scale}%: FAILED, {failure}", flush=True)
+        for corner in corner_names:
+            for bench in FIGURES:
+                runs.append(Run(scale, corner, bench, failure=failure,
+                                log=SWEEP / str(scale) / "build" / "netlist.log" if failure else None))
+
+    # at most two signoff runs at once, each on one core
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        pending = [run for run in runs if not run.failure]
+        for run in pool.map(attempt, pending):
+            state = f"FAILED, {run.failure}" if run.failure else ", ".join(
+                f"{name} {value:.4g}" for name, value in run.values.items())
+            print(f"{run.bench} {run.corner} Rz {run.scale}%: {state}", flush=True)
+
+    results = {(run.scale, run.corner, run.bench): run for run in runs}
+    failures = record(RECORD, corner_table, width, drawn, sized, results)
+    print(f"wrote {os.path.relpath(RECORD, ROOT)}")
+    if failures:
+        print(f"rz_sweep: {len(failures)} of {len(runs)} runs failed", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -97,6 +97,7 @@ extractors and the unit tests, and the Makefile installs those two from PyPI.
 ```
 make          # netlist the schematics and run the step testbench at tt
 make test     # unit tests, then signoff run on every configuration in signoff/
+make rz-sweep # outside CI: loop and step with Rz1 and Rz2 at 80% and 120%, every corner
 ```
 
 `.ci/run` installs make if it is missing and runs `make test`. signoff's last line is its
@@ -119,4 +120,5 @@ signoff sim signoff/eupnea.toml step --corner tt
 | python/eupnea/ | extractors for settling, phase margin (Tian's method), loaded open-loop gain and THD |
 | signoff/ | the configuration, a copy of the locked limits, and the pending list |
 | tests/ | unit tests, with their own decks in tests/cases/ |
-| doc/ | design review, and a note for each design failure met so far |
+| scripts/ | the Rz sweep behind `make rz-sweep` |
+| doc/ | design review, the Tian probe, the Rz sweep record (generated), and a note for each design failure met so far |
