@@ -1,4 +1,4 @@
-"""The loop and stage benches compose the amplifier from its blocks, so they must equal it apart from the probe."""
+"""The loop, stage and headroom benches compose the amplifier from its blocks, so they must equal it apart from the probe."""
 
 import re
 from pathlib import Path
@@ -85,9 +85,10 @@ def test_common_mode_bench_composes_ed_core(bench):
     assert deck == core
 
 
-def test_stage_bench_composes_ed_core_without_probe():
+@pytest.mark.parametrize("bench", ["stage_ac", "headroom"])
+def test_operating_point_bench_composes_ed_core_without_probe(bench):
     core = expected(CORE, "ed_core", CORE_NETS)
-    deck = composed(ROOT / "benches" / "stage_ac.sp", {cell for cell, _ in core.values()}, probe=False)
+    deck = composed(ROOT / "benches" / f"{bench}.sp", {cell for cell, _ in core.values()}, probe=False)
     assert deck == core
 
 
