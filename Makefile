@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlist test unit signoff rz-sweep tools clean
+.PHONY: all netlist test unit signoff crossings rz-sweep tools clean
 
 all: netlist build/requirements.stamp
 	signoff sim signoff/eupnea.toml step --corner tt
@@ -34,6 +34,10 @@ unit: netlist build/requirements.stamp
 
 signoff: netlist build/requirements.stamp
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# every bench at the crossing corners, outside CI, into doc/crossings.rst
+crossings: netlist build/requirements.stamp
+	$(PYTHON) scripts/crossings.py
 
 # outside CI: loop and step with Rz1 and Rz2 at 80% and 120%, written to doc/rz_sweep.rst
 rz-sweep: tools build/requirements.stamp

@@ -95,9 +95,10 @@ sign-off command installed on the build machines. Python 3 with NumPy and pytest
 extractors and the unit tests, and the Makefile installs those two from PyPI.
 
 ```
-make          # netlist the schematics and run the step testbench at tt
-make test     # unit tests, then signoff run on every configuration in signoff/
-make rz-sweep # outside CI: loop and step with Rz1 and Rz2 at 80% and 120%, every corner
+make            # netlist the schematics and run the step testbench at tt
+make test       # unit tests, then signoff run on every configuration in signoff/
+make crossings  # every bench once at the crossing corners, outside CI (doc/crossings.rst)
+make rz-sweep   # loop and step with Rz1 and Rz2 at 80% and 120%, every corner, outside CI
 ```
 
 `.ci/run` installs make if it is missing and runs `make test`. signoff's last line is its
