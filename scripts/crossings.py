@@ -162,7 +162,7 @@ def list_table(header, rows, widths=None):
 
 
 def paragraph(words):
-    return textwrap.fill(words, 90).splitlines() + [""]
+    return textwrap.fill(words, 90, break_on_hyphens=False).splitlines() + [""]
 
 
 def main():
@@ -192,7 +192,7 @@ def main():
                       "editing the page.")
     text += paragraph("The locked corners put process, supply and temperature together in the usual way "
                       "(slow parts hot or cold at low supply, fast parts cold at high supply). Here we run "
-                      "every sign-off bench once at the crossings that the specification's ranges also "
+                      "the sign-off benches (all but thd) once at the crossings that the specification's ranges also "
                       "allow, where a block can stop working without any locked corner showing it. Every "
                       "figure below is a schematic figure from")
     text += [".. code-block:: none", "", f"   signoff sim {CONFIG} BENCH --corner CORNER --samples 0", ""]
@@ -204,8 +204,8 @@ def main():
                       "crossings too. iq_output needs 30 mismatch samples, which ``--samples 0`` leaves out, "
                       "so the nominal iq_ua is compared with that row's limits here. supply_current is a "
                       "typical-corner row that we also apply at the crossings. The output common-mode error "
-                      f"(vocm_err_mv) is held to the architecture's budget of {VOCM_BUDGET_MV} mV, which is "
-                      "not a row yet.")
+                      f"(vocm_err_mv) is held to the project's own budget of {VOCM_BUDGET_MV} mV either way, "
+                      "which is not a row yet.")
     text += list_table(["Corner", "Process", "Supply", "Temperature", "Resistors and capacitors"],
                        [[corner["name"], corner["process"], f"{corner['vdd']} V", f"{corner['temp']} C",
                          corner.get("res", "typical")] for corner in corners])
