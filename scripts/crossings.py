@@ -194,8 +194,8 @@ def main():
                       "(slow parts hot or cold at low supply, fast parts cold at high supply). Here we run "
                       "the sign-off benches (all but thd) once at the crossings that the specification's ranges also "
                       "allow, where a block can stop working without any locked corner showing it. Every "
-                      "figure below is a schematic figure from")
-    text += [".. code-block:: none", "", f"   signoff sim {CONFIG} BENCH --corner CORNER --samples 0", ""]
+                      "figure below is a schematic figure from::")
+    text += [f"   signoff sim {CONFIG} BENCH --corner CORNER --samples 0", ""]
     text += paragraph(f"with ``--at vicm=0.85,0.95`` added for {', '.join(sorted(set(BENCHES) - swept))}, "
                       "whose rows name no source common mode of their own. The script reads the figures and "
                       "the row verdicts that signoff prints, and a run that fails or prints no figure is "
