@@ -11,14 +11,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
-LOCKED = "signoff/eupnea.toml"
+LOCKED = "signoff/eupnea.limits.toml"
 OUTPUT = ROOT / "doc" / "crossings.rst"
 BENCHES = ["idle", "headroom", "step", "loop", "aol", "cm1", "cm2", "startup", "noise"]
 PARALLEL = 2
-VOCM_BUDGET_MV = 5
 HEADROOM_MV = 50
 
-# bench, figure, row (None for the output common-mode budget)
+# bench, figure, row
 ENTRIES = [
     ("step", "gain", "function_tt"),
     ("step", "gain", "function"),
@@ -33,8 +32,8 @@ ENTRIES = [
     ("startup", "time_us", "startup"),
     ("startup", "state_err_mv", "startup_state"),
     ("noise", "vn_nv", "noise"),
-    ("idle", "vocm_err_mv", None),
-    ("step", "vocm_err_mv", None),
+    ("idle", "vocm_err_mv", "cm_error_idle"),
+    ("step", "vocm_err_mv", "cm_error_step"),
 ]
 
 NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
@@ -101,7 +100,7 @@ def headroom_device(run):
 
 
 def judge(run, bench, figure, row, spec):
-    line = {"label": f"{bench}.{figure}" + (f" ({row})" if row else ""),
+    line = {"label": f"{bench}.{figure} ({row})",
             "limit": "", "worst": "", "where": "", "status": "", "short": None, "unit": ""}
     if run["failure"]:
         line["status"] = f"failed: {run['failure']}, see {run['log']}"
@@ -129,15 +128,6 @@ def judge(run, bench, figure, row, spec):
     samples = [(where or "vicm=0.9", values[figure]) for where, values in run["figures"] if figure in values]
     if not samples:
         line["status"] = f"failed: no {figure} printed, see {run['log']}"
-        return line
-
-    # output common-mode budget
-    if row is None:
-        where, value = max(samples, key=lambda sample: abs(sample[1]))
-        over = abs(value) - VOCM_BUDGET_MV
-        line.update(limit=f"{VOCM_BUDGET_MV} mV either way (budget)", worst=f"{value:.4g}", where=where,
-                    status="over budget" if over > 0 else "within budget", unit="mV")
-        line["short"] = over if over > 0 else None
         return line
 
     # --samples 0 leaves out the rows with mismatch samples, so the nominal figure is compared here
@@ -181,7 +171,7 @@ def main():
     results = {corner["name"]: [judge(runs[corner["name"], bench], bench, figure, row, specs.get(row, {}))
                                 for bench, figure, row in ENTRIES] for corner in corners}
     problems = [(name, line) for name, lines in results.items() for line in lines
-                if not line["status"].startswith(("met", "within"))]
+                if not line["status"].startswith("met")]
 
     # page
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
@@ -203,16 +193,14 @@ def main():
     text += paragraph("A few figures need a word. The noise row sets 125 C, so noise runs hot at the cold "
                       "crossings too. iq_output needs 30 mismatch samples, which ``--samples 0`` leaves out, "
                       "so the nominal iq_ua is compared with that row's limits here. supply_current is a "
-                      "typical-corner row that we also apply at the crossings. The output common-mode error "
-                      f"(vocm_err_mv) is held to the project's own budget of {VOCM_BUDGET_MV} mV either way, "
-                      "which is not a row yet.")
+                      "typical-corner row that we also apply at the crossings.")
     text += list_table(["Corner", "Process", "Supply", "Temperature", "Resistors and capacitors"],
                        [[corner["name"], corner["process"], f"{corner['vdd']} V", f"{corner['temp']} C",
                          corner.get("res", "typical")] for corner in corners])
 
     text += ["", "Misses and failures", "-------------------", ""]
     if not problems:
-        text.append("Every figure met its row or budget at every crossing.")
+        text.append("Every figure met its row at every crossing.")
     for name, line in problems:
         if line["short"] is None:
             text.append(f"- {name}, {line['label']}: {line['status']}")
