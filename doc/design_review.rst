@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 requirements and the plan. They worked concrete cases by hand and with small nodal
-models, and nothing was simulated. A second reading of the plan added S1 and S2. The
-table keeps each failing case, how bad it was, what we did, and the bench or run that
-covers it now. A case whose cover is not built yet is on the pending list.
+models, and nothing was simulated. A second reading of the plan added S1 and S2, and a
+review of the first circuit, with its simulations in hand, added F1 to F3. The table keeps
+each failing case, how bad it was, what we did, and the bench or run that covers it now.
+A case whose cover is not built yet is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +33,8 @@ covers it now. A case whose cover is not built yet is on the pending list.
      - The pair is cascoded by M1c and M2c from vcn, and M3 and M4 are long.
      - aol at every corner and both source common modes (locked row). The stage_ac
        testbench prints each stage's loaded gain and the gm and gds of the main devices,
-       and its rows are not in the sign-off configuration yet.
+       and holds them to the project rows stage1_gain (48 dB) and stage2_gain (18 dB) at
+       slow and fast.
    * - R3
      - cm2 at every corner: vo1 held at about 1/gm_MC makes the output common-mode node see
        about 7 pF per side, and a plain 5T OTA with vcmfb as a second high-impedance node
@@ -40,15 +42,15 @@ covers it now. A case whose cover is not built yet is on the pending list.
      - blocking
      - A series R and C from vcmfb to vss (10 kOhm res_high_po, 2 pF) puts a zero below the
        crossover.
-     - cm1 and cm2 at all four corners (locked rows), startup at every corner. The passive
-       crossings are not run yet.
+     - cm1 and cm2 at every corner (locked rows), startup at every corner. ``make
+       crossings`` runs them once at the passive crossings as well.
    * - R4
      - slow_cold: a pfet_01v8 OTA mirror leaves the diode-side input device at 0 to 0.1 V
        of VDS, and the 5 mV output common-mode budget needs 40 dB of OTA gain.
      - serious
      - lvt mirror. The OTA devices join the headroom table.
-     - headroom rows for MA1, MA2, MA4 and MA5. step and idle print the output common-mode
-       error, which misses the 5 mV budget at fast (on the pending list).
+     - headroom rows for MA1, MA2, MA4 and MA5. The output common-mode error is held to
+       5 mV by the project rows cm_error_idle and cm_error_step (F2).
    * - R5
      - cm1 and cm2: the MC gates and vcmfb are inside the leaves, so a deck around
        eupnea_drive has nowhere to put a series probe.
@@ -111,3 +113,38 @@ covers it now. A case whose cover is not built yet is on the pending list.
        output is within 20 mV of -0.4 V and the common mode within 20 mV of vocm.
      - startup_state, a project row of 20 mV or less. A unit test runs the bench on a
        stand-in stuck at the rail and on a healthy one.
+   * - F1
+     - Skewed corner sf, 125 C, 1.62 V (res and cap high) with a 0.95 V source common
+       mode: the headroom bench left M1 and M2 2.8 mV of VDS - VDSAT (67 mV at 0.85 V).
+       vcn was fixed against vdd while the tail follows the input common mode, so the
+       pair alone paid for every rise of the input, and the step's 0.12 V overdrive came
+       on top.
+     - serious
+     - vcn is made in ed_stage1 by one bias unit (M5) through a regular-Vt diode (M6)
+       sitting on the tail node, so the pair keeps its VDS at any input common mode and
+       supply. MC1, MC2, M11 and M13 are twice as wide, which lifts vo1 and widens the
+       window that the pair and its cascodes share. M0 gained the bias unit that M6
+       returns. The vcn branch and port of ed_bias are gone. This changes the plan's
+       bias section.
+     - headroom (project row, 50 mV) at the corner sf_hot of the sign-off configuration,
+       which we added for it, and at every other corner and both source common modes.
+   * - F2
+     - Output common-mode error of -8.8 mV at ss, 125 C, 1.98 V in idle and -8.4 mV at fast
+       in the step, against the plan's 5 mV. The OTA's mirror diode sits at vdd - VSG
+       while its output sits at vcmfb, and 30 dB of OTA gain turns that into millivolts.
+       A longer OTA had cost the output common-mode loop its margin.
+     - serious
+     - OTA pair at L 3 and mirror at L 2 for gain, the mirror wide enough to centre the
+       error between the supply extremes. M12 and M14 at L 0.5 (W 36), so the vcmfb pole
+       moves from about 20 MHz, under the loop crossover, to well above it. CCM doubled
+       to 0.4 pF.
+     - cm_error_idle and cm_error_step (project rows, 5 mV either way) at every corner and
+       both source common modes, with pm_cm_output (locked) at every corner.
+   * - F3
+     - The extractor modules: tian.py opened with a long tutorial, and wrdata.py parsed by
+       hand what numpy.loadtxt reads.
+     - minor
+     - The probe usage moved to the page on the Tian probe. read_wrdata uses
+       numpy.loadtxt and keeps its checks of column count, scale, finite values and a
+       garbled file.
+     - unit tests of both modules (tests/test_tian.py, tests/test_wrdata.py).

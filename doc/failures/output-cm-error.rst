@@ -1,21 +1,31 @@
-Output common-mode error at fast (open)
-=======================================
+Output common-mode error
+========================
 
-The output common mode sits 8.4 mV below vocm at fast and 4.3 mV above it at slow_cold
-(schematic, `signoff sim signoff/eupnea.toml step`), where the plan budgets 5 mV.
+The output common mode sat 8.4 mV below vocm at fast in the step and 8.8 mV below it at
+ss, 125 C, 1.98 V in idle (schematic, ``signoff sim signoff/eupnea.toml step`` and
+``idle``), where the plan budgets 5 mV. The first run of ``make crossings`` (schematic,
+commit 5c3ad94) found the same at five of its eight corners, up to -9.0 mV.
 
 Cause
 -----
-The OTA mirror diode sits at vdd - VSG while the output side sits at vcmfb, near
-0.9 V. At fast that is 0.33 V of imbalance, and at slow_cold 0.3 V the other way. With
-L 1 um for the pair and the mirror the OTA has about 30 dB of gain, so the input-referred
-error is near 8 mV.
+The OTA mirror diode sits at vdd - VSG while the output side sits at vcmfb, near 0.95 V.
+At 1.98 V that is about 0.42 V of imbalance, and at slow_cold 0.19 V the other way. With
+L 1 um for the pair and the mirror the OTA had about 35 dB of gain, so the error came to
+about 19 mV for each volt of imbalance. Raising the gain with L 2 um had dropped the
+output common-mode loop to 41 degrees at fast.
 
-What was tried
---------------
-L 2 um for the pair and the mirror brings the error under 5 mV at every corner, but the
-extra mirror capacitance drops the output common-mode loop to 41 degrees at fast. L 1.5 um
-for the pair alone keeps 57 degrees and leaves 7.3 mV. The first cut keeps L 1 um (59
-degrees at fast). These margins and errors are schematic figures from `signoff sim
-signoff/eupnea.toml cm2` and `step` at each trial sizing. The item stays on the pending list until the loop is reworked, for
-example with a cascoded OTA or a faster mirror.
+That loss was not the mirror alone. M12 and M14 (W 72, L 1) put about 0.8 pF on vcmfb,
+which with the 9 kOhm of RZC made a pole near 20 MHz, under the 35 MHz to 45 MHz
+crossover of the loop. Every extra pole in the OTA then cost margin directly.
+
+Fix
+---
+M12 and M14 went to W 36 at L 0.5. The degeneration resistors keep their output
+resistance up, and the vcmfb pole moved far enough out that the margin at fast rose from
+50 to 74 degrees with the same OTA (trial runs of ``signoff sim signoff/eupnea.toml
+cm2``). We spent that margin on gain: the OTA pair is at L 3 (W 16) and the mirror at L 2
+(W 20), wide enough to centre the error between the supply extremes, and CCM is 0.4 pF.
+In the schematic runs the error now lies between -3.0 mV (slow_high_supply) and
++3.5 mV (slow_cold) at every corner and both source common modes, and the loop keeps at
+least 62.9 degrees (fast_hot). The rows cm_error_idle and cm_error_step hold it at 5 mV
+from now on.
