@@ -28,4 +28,4 @@ M11 and M13 went to twice the width (W 50 and W 200 at L 0.75), which lifts vo1 
 In the schematic runs of ``signoff sim`` on each corner of signoff/eupnea.toml the least
 margin is now 61 mV (M1 at the ss corner with res and cap low, a crossing) and 72 mV at
 sf_hot, whose corner stays in the sign-off configuration. The differential margin at
-fast moved from 70.2 to 70.9 degrees. doc/crossings.rst has the whole table.
+fast moved from 70.2 to 70.9 degrees. The page on the crossing corners has the whole table.
