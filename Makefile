@@ -49,3 +49,28 @@ build/requirements.stamp: requirements.txt
 
 clean:
 	rm -rf build
+
+# Drawn core: its layout, the netlists that LVS reads, and a picture of it
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LVS_NETLISTS := $(addprefix build/lvs/,ed_stage1.spice ed_stage2.spice ed_cmfb.spice)
+
+.PHONY: layout picture
+layout: build/layout/ed_core.gds $(LVS_NETLISTS)
+signoff: layout
+
+# magic exits 0 even when the script fails, so the GDS is the proof of a clean run
+build/layout/ed_core.gds: layout/ed_core.tcl | tools
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "layout/ed_core.tcl wrote no $@"; exit 1; }
+
+# the leaves less their estimated wire loads (Cw), which no layout holds
+build/lvs/%.spice: build/netlist/%.spice
+	@mkdir -p build/lvs
+	awk 'tolower($$0) ~ /^cw/ {skip = 1; next} skip && /^\+/ {next} {skip = 0; print}' $< > $@
+
+picture: doc/ed_core_layout.png
+
+doc/ed_core_layout.png: build/layout/ed_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@

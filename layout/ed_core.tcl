@@ -1,0 +1,575 @@
+# Eupnea-drive amplifier core (ed_core), placed from the kit's device generators
+
+# MOS sizes: generator, total W (um), L (um), fingers, fingers per placed unit
+array set mos_size {
+    pair      {nfet_01v8_lvt  64 0.5  16  4}
+    cascode   {nfet_01v8_lvt  64 0.35 16  4}
+    load      {pfet_01v8      80 1    16  4}
+    tail      {nfet_01v8     272 2    68 17}
+    bleed     {pfet_01v8_lvt  25 0.75  5  5}
+    output    {pfet_01v8_lvt 100 0.75 20  5}
+    outload   {nfet_01v8      72 1    12  3}
+    otapair   {nfet_01v8_lvt  16 1     4  2}
+    otamirror {pfet_01v8_lvt  24 1     4  2}
+    otatail   {nfet_01v8      32 2     8  4}
+}
+
+# res_high_po sizes: generator width, total L (um), segments in series
+array set res_size {
+    degeneration {5p73   7.8 1}
+    zero         {1p41   5.5 1}
+    detector     {0p35 107   7}
+    cmzero       {0p69  20   1}
+}
+
+# cap_mim_m3_1 sizes: W and L (um)
+array set cap_size {
+    miller   {26.3 26.3}
+    detector {10   10}
+    cmzero   {31.5 31.5}
+}
+
+# MOS devices: size, drain, gate, source
+array set mos {
+    M1  {pair      d1    vip   tail}
+    M2  {pair      d2    vim   tail}
+    M1c {cascode   vo1m  vcn   d1}
+    M2c {cascode   vo1p  vcn   d2}
+    M3  {load      vo1m  vbp   vdd}
+    M4  {load      vo1p  vbp   vdd}
+    M0  {tail      tail  vbn   vss}
+    MC1 {bleed     tail  vo1p  vdd}
+    MC2 {bleed     tail  vo1m  vdd}
+    M11 {output    outm  vo1p  vddo}
+    M13 {output    outp  vo1m  vddo}
+    M12 {outload   outm  vcmfb s12}
+    M14 {outload   outp  vcmfb s14}
+    MA1 {otapair   nd    vcmd  ns}
+    MA2 {otapair   vcmfb vocm  ns}
+    MA3 {otamirror nd    nd    vdd}
+    MA4 {otamirror vcmfb nd    vdd}
+    MA5 {otatail   ns    vbn   vss}
+}
+
+# Vertical trunks on metal3, left to right; P-side nets on the left
+set trunk_order {
+    outp s14 vo1m d1 vip
+    vbp vcn vdd tail vss vddo vbn ns nd vcmfb vcmd vocm
+    vim d2 vo1p s12 outm
+}
+set ports {vdd vddo vss vip vim outp outm vocm vbn vbp vcn}
+
+# Spacing (um)
+set row_gap 2.5
+set trunk_pitch 1.0
+set side_gap 4.0
+
+units internal
+snap internal
+drc off
+load ed_core
+
+# Geometry helpers, internal units (0.005 um)
+proc i {um} { return [expr {int(round($um * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+    rect m1 [expr {$x - 36}] [expr {$y - 26}] [expr {$x + 36}] [expr {$y + 26}]
+    rect m2 [expr {$x - 26}] [expr {$y - 36}] [expr {$x + 26}] [expr {$y + 36}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    rect m2 [expr {$x - 28}] [expr {$y - 38}] [expr {$x + 28}] [expr {$y + 38}]
+    rect m3 [expr {$x - 38}] [expr {$y - 33}] [expr {$x + 38}] [expr {$y + 33}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    rect m3 [expr {$x - 42}] [expr {$y - 32}] [expr {$x + 42}] [expr {$y + 32}]
+    rect m4 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+}
+
+# metal1 up to metal4, with metal2 and metal3 pads large enough for their area rules
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+    rect m3 [expr {$x - 60}] [expr {$y - 60}] [expr {$x + 60}] [expr {$y + 60}]
+    via3 $x $y
+}
+
+proc hwire {layer x1 x2 y width} {
+    set h [expr {$width / 2}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+proc gen {inst device x y args} {
+    box values $x $y $x $y
+    magic::gencell sky130::sky130_fd_pr__$device $inst {*}$args
+    return [instance list abutment $inst]
+}
+
+# Units and placement patterns
+proc size_of {dev} {
+    global mos mos_size
+    return $mos_size([lindex $mos($dev) 0])
+}
+
+proc unit_count {dev} {
+    lassign [size_of $dev] type width length fingers unit
+    if {$fingers % $unit} {
+        error "$dev: $fingers fingers do not split into units of $unit"
+    }
+    return [expr {$fingers / $unit}]
+}
+
+proc abba {a b} {
+    set n [unit_count $a]
+    if {[unit_count $b] != $n} { error "$a and $b differ in unit count" }
+    set seq {}
+    for {set k 0} {$k < $n / 2} {incr k} { lappend seq $a $b $b $a }
+    if {$n % 2} {
+        set half [expr {[llength $seq] / 2}]
+        set seq [concat [lrange $seq 0 [expr {$half - 1}]] [list $a $b] [lrange $seq $half end]]
+    }
+    return $seq
+}
+
+# a and b interdigitated, with c and d interdigitated at the centre
+proc abba_centre {a b c d} {
+    set outer [abba $a $b]
+    set half [expr {[llength $outer] / 2}]
+    return [concat [lrange $outer 0 [expr {$half - 1}]] [abba $c $d] [lrange $outer $half end]]
+}
+
+# big split over rows, each row with its share of small at the centre
+proc share_rows {big small rows} {
+    set nb [unit_count $big]
+    set ns [unit_count $small]
+    if {$nb % (2 * $rows) || $ns % $rows} {
+        error "$big and $small do not share $rows rows evenly"
+    }
+    set side [lrepeat [expr {$nb / (2 * $rows)}] $big]
+    set centre [lrepeat [expr {$ns / $rows}] $small]
+    return [lrepeat $rows [concat $side $centre $side]]
+}
+
+# Rows, top to bottom
+set rows [list \
+    [abba_centre M13 M11 MC1 MC2] \
+    [abba M3 M4] \
+    [abba MA3 MA4] \
+    [abba M1c M2c] \
+    [abba M1 M2] \
+    {*}[share_rows M0 MA5 2] \
+    [abba MA1 MA2] \
+    [abba M14 M12]]
+
+# Every finger placed exactly once
+foreach dev [array names mos] { set placed($dev) 0 }
+foreach row $rows { foreach dev $row { incr placed($dev) } }
+foreach dev [array names mos] {
+    if {$placed($dev) != [unit_count $dev]} {
+        error "$dev: $placed($dev) units placed, [unit_count $dev] needed"
+    }
+}
+
+# Row drawing
+# Each unit is one generated device with its own guard ring. Neighbours share the ring
+# side, so a row has one ring and one well. The ring carries metal1 only on its sides,
+# which leaves the gate contact rows free for the gate straps.
+set unit_options {guard 1 viagl 100 viagr 100 viagt 0 viagb 0}
+set trunk_nets {}
+array set band_y {}
+array set gate_y {}
+set bands {}
+
+proc well_net {type} {
+    if {[string index $type 0] eq "p"} { return vdd }
+    return vss
+}
+
+proc draw_row {index devices top} {
+    global mos unit_options band_y gate_y bands
+    lassign [size_of [lindex $devices 0]] type total length fingers
+    set width [expr {$total / double($fingers)}]
+    set supply [well_net $type]
+
+    # units, with a dummy finger at each end
+    set units [concat [list dummy] $devices [list dummy]]
+    set x 0
+    set names {}
+    set k 0
+    foreach dev $units {
+        set model [expr {$dev ne "dummy" ? $dev : ($k ? [lindex $devices end] : [lindex $devices 0])}]
+        lassign [size_of $model] dtype total dlength fingers nf
+        set finger [expr {$total / double($fingers)}]
+        if {$dev eq "dummy"} { set nf 1 }
+        set name r${index}_${k}_$dev
+        set bb [gen $name $dtype $x $top w $finger l $dlength nf $nf {*}$unit_options]
+        lappend names [list $name $dev $dtype $finger $dlength $nf]
+        set x [lindex $bb 2]
+        incr k
+    }
+
+    # centre the row on the axis and hang it from top
+    set height [expr {[lindex $bb 3] - [lindex $bb 1]}]
+    select clear
+    foreach n $names { select more cell [lindex $n 0] }
+    move s $height
+    move w [expr {$x / 2}]
+    select clear
+
+    set cy [expr {$top - $height / 2}]
+    set left [expr {-$x / 2}]
+    set right [expr {$x / 2}]
+
+    # band heights: source and drain bands over the fingers, gate bands over the contact rows
+    set nets [list $supply]
+    set gates {}
+    foreach dev $devices {
+        lassign $mos($dev) size drain gate source
+        foreach net [list $source $drain] {
+            if {[lsearch $nets $net] < 0} { lappend nets $net }
+        }
+        if {[lsearch $gates $gate] < 0} { lappend gates $gate }
+    }
+    if {[llength $gates] > 2} { error "row $index has more than two gate nets: $gates" }
+    set half_w [i [expr {$width / 2.0}]]
+    set span [expr {2 * ($half_w - [i 0.3])}]
+    set count [llength $nets]
+    set step [expr {$count > 1 ? $span / ($count - 1) : 0}]
+    set k 0
+    foreach net $nets {
+        set y [expr {$cy - $span / 2 + $k * $step}]
+        if {$count == 1} { set y $cy }
+        set band_y($index,$net) $y
+        lappend bands [list $index $net $y $left $right]
+        incr k
+    }
+    set contact_row [expr {$height / 2 - [i 0.51]}]
+    foreach gate $gates side [lrange {1 -1} 0 [llength $gates]-1] {
+        set gate_y($index,$gate) [expr {$cy + $side * $contact_row}]
+        lappend bands [list $index $gate $gate_y($index,$gate) $left $right]
+    }
+
+    # straps of each unit
+    foreach n $names {
+        lassign $n name dev dtype finger dlength nf
+        lassign [instance list abutment $name] x1 y1 x2 y2
+        set pitch [i [expr {$dlength + 0.29}]]
+        if {$x2 - $x1 != $nf * $pitch + [i 1.14]} {
+            error "$name: generated width [expr {$x2 - $x1}] does not match its finger pitch"
+        }
+        set ux [expr {($x1 + $x2) / 2}]
+        set first [expr {$ux - $nf * $pitch / 2}]
+
+        # ring to its supply band on both sides
+        via1 $x1 $band_y($index,$supply)
+        via1 $x2 $band_y($index,$supply)
+
+        if {$dev eq "dummy"} {
+            # dummy: gate, source and drain all on the ring
+            hwire m1 $x1 $first $cy 52
+            hwire m1 [expr {$first + $pitch}] $x2 $cy 52
+            hwire m1 $x1 $x2 [expr {$cy + $contact_row}] 52
+            hwire m1 $x1 $x2 [expr {$cy - $contact_row}] 52
+            continue
+        }
+
+        lassign $mos($dev) size drain gate source
+        for {set f 0} {$f <= $nf} {incr f} {
+            set net [expr {$f % 2 ? $drain : $source}]
+            via1 [expr {$first + $f * $pitch}] $band_y($index,$net)
+        }
+        set gy $gate_y($index,$gate)
+        set g0 [expr {$first + $pitch / 2}]
+        set g1 [expr {$first + $pitch / 2 + ($nf - 1) * $pitch}]
+        # both contact rows strapped, since a lone contact of a short gate is under the metal1 area rule
+        foreach row_y [list [expr {$cy + $contact_row}] [expr {$cy - $contact_row}]] {
+            hwire m1 [expr {$g0 - 36}] [expr {$g1 + 36}] $row_y 52
+        }
+        for {set f 0} {$f < $nf} {incr f} {
+            via1 [expr {$g0 + $f * $pitch}] $gy
+        }
+    }
+    return [list $left $right [expr {$top - $height}]]
+}
+
+# Transistor rows
+set top 0
+set core_left 0
+set core_right 0
+set index 0
+foreach row $rows {
+    lassign [draw_row $index $row $top] left right bottom
+    set core_left [expr {min($core_left, $left)}]
+    set core_right [expr {max($core_right, $right)}]
+    set top [expr {$bottom - [i $row_gap]}]
+    incr index
+}
+set core_top 0
+set core_bottom [expr {$top + [i $row_gap]}]
+
+# Trunk positions
+set count [llength $trunk_order]
+set k 0
+foreach net $trunk_order {
+    set trunk_x($net) [expr {[i $trunk_pitch] * $k - [i $trunk_pitch] * ($count - 1) / 2}]
+    set trunk_lo($net) {}
+    set trunk_hi($net) {}
+    incr k
+}
+
+proc reach {net y} {
+    global trunk_lo trunk_hi
+    if {$trunk_lo($net) eq "" || $y < $trunk_lo($net)} { set trunk_lo($net) $y }
+    if {$trunk_hi($net) eq "" || $y > $trunk_hi($net)} { set trunk_hi($net) $y }
+}
+
+# Bands on metal2, each reaching the trunk of its net
+foreach band $bands {
+    lassign $band index net y left right
+    if {![info exists trunk_x($net)]} { error "no trunk for $net" }
+    set x $trunk_x($net)
+    hwire m2 [expr {min($left, $x - 40)}] [expr {max($right, $x + 40)}] $y 80
+    via2 $x $y
+    reach $net $y
+}
+
+# Passive devices
+# Each side of the axis holds its degeneration, zero and detector resistors in a column
+# beside the core, and its Miller and detector capacitors outside them, with the bottom
+# plates facing out. The common-mode zero sits below the core.
+set res_options {guard 1 viagl 100 viagr 100}
+set staging [i 2000]
+set res_gap [i 2.0]
+set cap_gap [i 2.5]
+set plate_gap [i 1.5]
+
+proc shift {inst dx dy} {
+    select clear
+    select cell $inst
+    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
+    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
+    select clear
+}
+
+# generated away from the layout, flipped if asked, then moved to reach outward from
+# |x| = edge on the given side, centred at y
+proc place {inst device side edge y flip args} {
+    global staging
+    gen $inst $device 0 $staging {*}$args
+    if {$flip} {
+        select clear
+        select cell $inst
+        sideways
+        select clear
+    }
+    lassign [instance list abutment $inst] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set x [expr {$side * ($edge + $width / 2)}]
+    shift $inst [expr {$x - ($x1 + $x2) / 2}] [expr {$y - ($y1 + $y2) / 2}]
+    return [instance list abutment $inst]
+}
+
+# res_high_po in series segments; returns its box and both ends, the first end on the outer side
+proc resistor {inst size side edge y} {
+    global res_size res_options
+    lassign $res_size($size) width length segments
+    set bb [place $inst res_high_po_$width $side $edge $y 0 \
+        l [expr {$length / double($segments)}] nx $segments {*}$res_options]
+    lassign $bb x1 y1 x2 y2
+    set wide [expr {[string map {p .} $width] + 0.0}]
+    set pitch [i [expr {$wide + 0.48}]]
+    if {$x2 - $x1 != ($segments - 1) * $pitch + [i [expr {$wide + 1.13}]]} {
+        error "$inst: generated width does not match its segment pitch"
+    }
+    set end [expr {($y2 - $y1) / 2 - 330}]
+    set cy [expr {($y1 + $y2) / 2}]
+    set xs {}
+    for {set k 0} {$k < $segments} {incr k} {
+        lappend xs [expr {($x1 + $x2) / 2 + $side * (($segments - 1) * $pitch / 2 - $k * $pitch)}]
+    }
+
+    # segments joined alternately at the top and the bottom
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set ty [expr {$k % 2 ? $cy - $end : $cy + $end}]
+        hwire m1 [lindex $xs $k] [lindex $xs [expr {$k + 1}]] $ty 100
+    }
+    set last [expr {$segments % 2 ? $cy + $end : $cy - $end}]
+    return [list $bb [list [lindex $xs 0] [expr {$cy - $end}]] [list [lindex $xs end] $last]]
+}
+
+# cap_mim_m3_1 with its bottom-plate strip on the outer side
+proc capacitor {inst width length side edge y} {
+    place $inst cap_mim_m3_1 $side $edge $y [expr {$side < 0}] w $width l $length
+    return [plates $inst $side]
+}
+
+# box, bottom-plate strip x and top plate box of a placed capacitor
+proc plates {inst side} {
+    lassign [instance list abutment $inst] x1 y1 x2 y2
+    set strip [expr {$side < 0 ? $x1 - 240 : $x2 + 240}]
+    set top [list [expr {$x1 + 80}] [expr {$y1 + 80}] [expr {$x2 - 80}] [expr {$y2 - 80}]]
+    return [list [list $x1 $y1 $x2 $y2] $strip $top]
+}
+
+proc inner_edge {box side} { return [lindex $box [expr {$side < 0 ? 2 : 0}]] }
+proc outer_edge {box side} { return [lindex $box [expr {$side < 0 ? 0 : 2}]] }
+
+proc route {net x y} {
+    global trunk_x
+    hwire m4 $x $trunk_x($net) $y 100
+    via3 $trunk_x($net) $y
+    reach $net $y
+}
+
+set core_half [expr {max(-$core_left, $core_right)}]
+set core_mid [expr {($core_top + $core_bottom) / 2}]
+
+foreach side {-1 1} suffix {1 2} out {outp outm} vo1 {vo1m vo1p} zero {zp zm} source {s14 s12} {
+    set rs [expr {$side < 0 ? "Rs14" : "Rs12"}]
+
+    # resistor column
+    set edge [expr {$core_half + [i $side_gap]}]
+    lassign [resistor $rs degeneration $side $edge $core_mid] rs_box rs_vss rs_source
+    set edge [expr {abs([outer_edge $rs_box $side]) + $res_gap}]
+    lassign [resistor Rz$suffix zero $side $edge [expr {$core_mid + [i 1.0]}]] rz_box rz_vo1 rz_zero
+    set edge [expr {abs([outer_edge $rz_box $side]) + $res_gap}]
+    lassign [resistor RCM$suffix detector $side $edge $core_mid] rcm_box rcm_cmd rcm_out
+    set edge [expr {abs([outer_edge $rcm_box $side]) + $cap_gap}]
+
+    # rings joined to one another and to the grounded end of the degeneration resistor
+    hwire m1 [outer_edge $rs_box $side] [inner_edge $rz_box $side] $core_mid 60
+    hwire m1 [outer_edge $rz_box $side] [inner_edge $rcm_box $side] $core_mid 60
+    hwire m1 [lindex $rs_vss 0] [outer_edge $rs_box $side] [lindex $rs_vss 1] 60
+
+    # capacitor column, the Miller capacitor above the detector one
+    lassign $cap_size(detector) width length
+    lassign [capacitor CCM$suffix $width $length $side $edge [lindex $rcm_cmd 1]] ccm_box ccm_strip ccm_plate
+    lassign $cap_size(miller) width length
+    lassign [capacitor Cc$suffix $width $length $side $edge $core_mid] cc_box
+    shift Cc$suffix 0 [expr {[lindex $ccm_box 3] + $plate_gap - [lindex $cc_box 1]}]
+    lassign [plates Cc$suffix $side] cc_box cc_strip cc_plate
+
+    # ends up to metal4
+    foreach point [list $rs_vss $rs_source $rz_vo1 $rz_zero $rcm_cmd $rcm_out] {
+        stack {*}$point
+    }
+
+    # routes to the trunks
+    route vss {*}$rs_vss
+    route $source {*}$rs_source
+    route $vo1 {*}$rz_vo1
+    route $out {*}$rcm_out
+    set plate_inner [expr {$side < 0 ? [lindex $ccm_plate 2] - 200 : [lindex $ccm_plate 0] + 200}]
+    route vcmd $plate_inner [lindex $rcm_cmd 1]
+
+    # zero resistor to the Miller top plate
+    set zy [lindex $rz_zero 1]
+    if {$zy < [lindex $cc_plate 1] + 100 || $zy > [lindex $cc_plate 3] - 100} {
+        error "Rz$suffix ends outside the top plate of Cc$suffix"
+    }
+    set plate_inner [expr {$side < 0 ? [lindex $cc_plate 2] - 200 : [lindex $cc_plate 0] + 200}]
+    hwire m4 [lindex $rz_zero 0] $plate_inner $zy 100
+
+    # bottom plates: strip to strip below the Miller capacitor, then over it to the trunk
+    set link_y [expr {([lindex $ccm_box 3] + [lindex $cc_box 1]) / 2}]
+    set over_y [expr {[lindex $cc_box 3] + [i 1.0]}]
+    vwire m4 $ccm_strip [expr {[lindex $ccm_box 1] + 12}] $link_y 100
+    hwire m4 [expr {min($ccm_strip, $cc_strip) - 50}] [expr {max($ccm_strip, $cc_strip) + 50}] $link_y 100
+    vwire m4 $cc_strip $link_y $over_y 100
+    route $out $cc_strip $over_y
+}
+
+# Common-mode zero below the core: RZC across the axis, CZC under it
+lassign $res_size(cmzero) width length segments
+if {$segments != 1} { error "RZC is drawn as one segment" }
+gen RZC res_high_po_$width 0 $staging l $length {*}$res_options
+select clear
+select cell RZC
+clockwise 90
+select clear
+lassign [instance list abutment RZC] x1 y1 x2 y2
+set rzc_y [expr {$core_bottom - [i 3.0] - ($y2 - $y1) / 2}]
+shift RZC [expr {-($x1 + $x2) / 2}] [expr {$rzc_y - ($y1 + $y2) / 2}]
+lassign [instance list abutment RZC] x1 y1 x2 y2
+set rzc_end [expr {($x2 - $x1) / 2 - 330}]
+stack [expr {-$rzc_end}] $rzc_y
+stack $rzc_end $rzc_y
+route vcmfb $rzc_end $rzc_y
+
+# ring to the ground trunk where it crosses
+via1 $trunk_x(vss) $y2
+via2 $trunk_x(vss) $y2
+
+# CZC as a square array of equal units when a side is over the generator's 30 um,
+# bottom plates joined on metal3 and top plates on metal4
+lassign $cap_size(cmzero) cap_w cap_l
+set split [expr {int(ceil(max($cap_w, $cap_l) / 30.0))}]
+if {$split > 2} { error "CZC needs more than a 2 x 2 array" }
+set unit_w [expr {$cap_w / $split}]
+set unit_l [expr {$cap_l / $split}]
+set czc_top [expr {$y1 - [i 3.0]}]
+set half_gap [expr {$split > 1 ? $plate_gap / 2 : 0}]
+set units {}
+for {set row 0} {$row < $split} {incr row} {
+    foreach side [lrange {1 -1} 0 [expr {$split - 1}]] {
+        set name CZC_${row}_[expr {$side > 0}]
+        set edge [expr {$split > 1 ? $half_gap : -[i [expr {($unit_w + 0.4) / 2}]]}]
+        lassign [capacitor $name $unit_w $unit_l $side $edge 0] box
+        shift $name 0 [expr {$czc_top - $row * ([lindex $box 3] - [lindex $box 1] + $plate_gap) - [lindex $box 3]}]
+        lappend units [concat $row $side [plates $name $side]]
+    }
+}
+foreach unit $units {
+    lassign $unit row side box strip plate
+    lassign $box x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2}]
+    set cy [expr {($y1 + $y2) / 2}]
+    if {$split > 1 && $side > 0} {
+        hwire m3 [expr {$x1 - $plate_gap - 200}] [expr {$x1 + 200}] $cy 400
+        hwire m4 [expr {[lindex $plate 0] - $plate_gap - 360}] [expr {[lindex $plate 0] + 200}] $cy 400
+    }
+    if {$row > 0} {
+        vwire m3 $cx [expr {$y2 - 200}] [expr {$y2 + $plate_gap + 200}] 400
+        vwire m4 $cx [expr {[lindex $plate 3] - 200}] [expr {[lindex $plate 3] + $plate_gap + 360}] 400
+    }
+    if {$row == 0 && $side < 0 || $split == 1} { set first_plate $plate }
+}
+
+# top plates to RZC, bottom plates to the ground trunk
+vwire m4 [expr {-$rzc_end}] [expr {[lindex $first_plate 3] - 200}] $rzc_y 100
+hwire m3 [expr {min(-[i 3.0], $trunk_x(vss) - [i 1.0])}] [expr {max([i 3.0], $trunk_x(vss) + [i 1.0])}] $czc_top 200
+reach vss $czc_top
+
+# Trunks and port labels
+foreach net $trunk_order {
+    if {$trunk_lo($net) eq ""} { continue }
+    vwire m3 $trunk_x($net) [expr {$trunk_lo($net) - 60}] [expr {$trunk_hi($net) + 60}] 92
+}
+foreach net $ports {
+    set x $trunk_x($net)
+    set y $trunk_hi($net)
+    box values [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+    label $net FreeSans 60 0 0 0 c m3
+    port make
+}
+
+# Write
+select top cell
+file mkdir build/layout
+gds write build/layout/ed_core.gds
+quit -noprompt
