@@ -97,11 +97,34 @@ proc via3 {x y} {
 }
 
 # metal1 up to metal4, with metal2 and metal3 pads large enough for their area rules
-proc stack {x y} {
+proc stack {net x y} {
     via1 $x $y
     via2 $x $y
     rect m3 [expr {$x - 60}] [expr {$y - 60}] [expr {$x + 60}] [expr {$y + 60}]
     via3 $x $y
+    track $net [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+}
+
+# metal4 shapes are recorded with their nets and checked for shorts at the end,
+# because a short between two routes is no DRC error
+set metal4 {}
+
+proc track {net x1 y1 x2 y2} {
+    global metal4
+    lappend metal4 [list $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+proc hwire4 {net x1 x2 y width} {
+    hwire m4 $x1 $x2 $y $width
+    set h [expr {$width / 2}]
+    track $net $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire4 {net x y1 y2 width} {
+    vwire m4 $x $y1 $y2 $width
+    set h [expr {$width / 2}]
+    track $net [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
 }
 
 proc hwire {layer x1 x2 y width} {
@@ -314,6 +337,7 @@ set core_right 0
 set index 0
 foreach row $rows {
     lassign [draw_row $index $row $top] left right bottom
+    lappend row_spans [list $top $bottom [expr {max(-$left, $right)}]]
     set core_left [expr {min($core_left, $left)}]
     set core_right [expr {max($core_right, $right)}]
     set top [expr {$bottom - [i $row_gap]}]
@@ -385,12 +409,17 @@ proc place {inst device side edge y flip args} {
 }
 
 # res_high_po in series segments; returns its box and both ends, the first end on the outer side
-proc resistor {inst size side edge y} {
+proc resistor {inst size side edge y {anchor centre}} {
     global res_size res_options
     lassign $res_size($size) width length segments
     set bb [place $inst res_high_po_$width $side $edge $y 0 \
         l [expr {$length / double($segments)}] nx $segments {*}$res_options]
     lassign $bb x1 y1 x2 y2
+    if {$anchor eq "first"} {
+        shift $inst 0 [expr {($y2 - $y1) / 2 - 330}]
+        set bb [instance list abutment $inst]
+        lassign $bb x1 y1 x2 y2
+    }
     set wide [expr {[string map {p .} $width] + 0.0}]
     set pitch [i [expr {$wide + 0.48}]]
     if {$x2 - $x1 != ($segments - 1) * $pitch + [i [expr {$wide + 1.13}]]} {
@@ -418,6 +447,12 @@ proc capacitor {inst width length side edge y} {
     return [plates $inst $side]
 }
 
+proc record_plates {inst side top bottom} {
+    lassign [plates $inst $side] box strip plate
+    track $top {*}$plate
+    track $bottom [expr {$strip - 48}] [expr {[lindex $box 1] + 12}] [expr {$strip + 48}] [expr {[lindex $box 3] - 12}]
+}
+
 # box, bottom-plate strip x and top plate box of a placed capacitor
 proc plates {inst side} {
     lassign [instance list abutment $inst] x1 y1 x2 y2
@@ -431,43 +466,59 @@ proc outer_edge {box side} { return [lindex $box [expr {$side < 0 ? 0 : 2}]] }
 
 proc route {net x y} {
     global trunk_x
-    hwire m4 $x $trunk_x($net) $y 100
+    hwire4 $net $x $trunk_x($net) $y 100
     via3 $trunk_x($net) $y
     reach $net $y
 }
 
-set core_half [expr {max(-$core_left, $core_right)}]
-set core_mid [expr {($core_top + $core_bottom) / 2}]
+# The columns hang from the top of the core and clear only the rows beside them. Their
+# height is estimated from the table, with each capacitor 0.4 um over its plate.
+lassign $res_size(detector) width length segments
+set reach_down [expr {$length / $segments / 2.0 + 1.0}]
+set ccm_height [expr {[lindex $cap_size(detector) 1] + 0.4}]
+set cc_height [expr {[lindex $cap_size(miller) 1] + 0.4}]
+set above [expr {-$reach_down + $ccm_height / 2 + $plate_gap / 200.0 + $cc_height + 1.0}]
+set below [expr {$reach_down + max($ccm_height / 2, 2.65)}]
+set column_y [expr {$core_top - [i [expr {$above + 1.0}]]}]
+set column_top [expr {$column_y + [i [expr {$above + 0.5}]]}]
+set column_bottom [expr {$column_y - [i [expr {$below + 0.5}]]}]
+set core_half 0
+foreach span $row_spans {
+    lassign $span top bottom half
+    if {$bottom < $column_top && $top > $column_bottom} { set core_half [expr {max($core_half, $half)}] }
+}
 
 foreach side {-1 1} suffix {1 2} out {outp outm} vo1 {vo1m vo1p} zero {zp zm} source {s14 s12} {
     set rs [expr {$side < 0 ? "Rs14" : "Rs12"}]
 
     # resistor column
     set edge [expr {$core_half + [i $side_gap]}]
-    lassign [resistor $rs degeneration $side $edge $core_mid] rs_box rs_vss rs_source
+    lassign [resistor $rs degeneration $side $edge $column_y] rs_box rs_vss rs_source
     set edge [expr {abs([outer_edge $rs_box $side]) + $res_gap}]
-    lassign [resistor Rz$suffix zero $side $edge [expr {$core_mid + [i 1.0]}]] rz_box rz_vo1 rz_zero
+    lassign [resistor Rz$suffix zero $side $edge $column_y first] rz_box rz_vo1 rz_zero
     set edge [expr {abs([outer_edge $rz_box $side]) + $res_gap}]
-    lassign [resistor RCM$suffix detector $side $edge $core_mid] rcm_box rcm_cmd rcm_out
+    lassign [resistor RCM$suffix detector $side $edge $column_y] rcm_box rcm_cmd rcm_out
     set edge [expr {abs([outer_edge $rcm_box $side]) + $cap_gap}]
 
     # rings joined to one another and to the grounded end of the degeneration resistor
-    hwire m1 [outer_edge $rs_box $side] [inner_edge $rz_box $side] $core_mid 60
-    hwire m1 [outer_edge $rz_box $side] [inner_edge $rcm_box $side] $core_mid 60
+    hwire m1 [outer_edge $rs_box $side] [inner_edge $rz_box $side] $column_y 60
+    hwire m1 [outer_edge $rz_box $side] [inner_edge $rcm_box $side] $column_y 60
     hwire m1 [lindex $rs_vss 0] [outer_edge $rs_box $side] [lindex $rs_vss 1] 60
 
     # capacitor column, the Miller capacitor above the detector one
     lassign $cap_size(detector) width length
     lassign [capacitor CCM$suffix $width $length $side $edge [lindex $rcm_cmd 1]] ccm_box ccm_strip ccm_plate
     lassign $cap_size(miller) width length
-    lassign [capacitor Cc$suffix $width $length $side $edge $core_mid] cc_box
+    lassign [capacitor Cc$suffix $width $length $side $edge $column_y] cc_box
     shift Cc$suffix 0 [expr {[lindex $ccm_box 3] + $plate_gap - [lindex $cc_box 1]}]
     lassign [plates Cc$suffix $side] cc_box cc_strip cc_plate
 
     # ends up to metal4
-    foreach point [list $rs_vss $rs_source $rz_vo1 $rz_zero $rcm_cmd $rcm_out] {
-        stack {*}$point
+    foreach net [list vss $source $vo1 $zero vcmd $out] point [list $rs_vss $rs_source $rz_vo1 $rz_zero $rcm_cmd $rcm_out] {
+        stack $net {*}$point
     }
+    record_plates CCM$suffix $side vcmd $out
+    record_plates Cc$suffix $side $zero $out
 
     # routes to the trunks
     route vss {*}$rs_vss
@@ -483,15 +534,19 @@ foreach side {-1 1} suffix {1 2} out {outp outm} vo1 {vo1m vo1p} zero {zp zm} so
         error "Rz$suffix ends outside the top plate of Cc$suffix"
     }
     set plate_inner [expr {$side < 0 ? [lindex $cc_plate 2] - 200 : [lindex $cc_plate 0] + 200}]
-    hwire m4 [lindex $rz_zero 0] $plate_inner $zy 100
+    hwire4 $zero [lindex $rz_zero 0] $plate_inner $zy 100
 
     # bottom plates: strip to strip below the Miller capacitor, then over it to the trunk
     set link_y [expr {([lindex $ccm_box 3] + [lindex $cc_box 1]) / 2}]
     set over_y [expr {[lindex $cc_box 3] + [i 1.0]}]
-    vwire m4 $ccm_strip [expr {[lindex $ccm_box 1] + 12}] $link_y 100
-    hwire m4 [expr {min($ccm_strip, $cc_strip) - 50}] [expr {max($ccm_strip, $cc_strip) + 50}] $link_y 100
-    vwire m4 $cc_strip $link_y $over_y 100
+    vwire4 $out $ccm_strip [expr {[lindex $ccm_box 1] + 12}] $link_y 100
+    hwire4 $out [expr {min($ccm_strip, $cc_strip) - 50}] [expr {max($ccm_strip, $cc_strip) + 50}] $link_y 100
+    vwire4 $out $cc_strip $link_y $over_y 100
     route $out $cc_strip $over_y
+
+    if {$over_y > $column_top || [lindex $ccm_box 1] < $column_bottom} {
+        error "the side column outgrew its estimate and may overlap the core"
+    }
 }
 
 # Common-mode zero below the core: RZC across the axis, CZC under it
@@ -507,53 +562,78 @@ set rzc_y [expr {$core_bottom - [i 3.0] - ($y2 - $y1) / 2}]
 shift RZC [expr {-($x1 + $x2) / 2}] [expr {$rzc_y - ($y1 + $y2) / 2}]
 lassign [instance list abutment RZC] x1 y1 x2 y2
 set rzc_end [expr {($x2 - $x1) / 2 - 330}]
-stack [expr {-$rzc_end}] $rzc_y
-stack $rzc_end $rzc_y
+stack nzc [expr {-$rzc_end}] $rzc_y
+stack vcmfb $rzc_end $rzc_y
 route vcmfb $rzc_end $rzc_y
 
 # ring to the ground trunk where it crosses
 via1 $trunk_x(vss) $y2
 via2 $trunk_x(vss) $y2
 
-# CZC as a square array of equal units when a side is over the generator's 30 um,
-# bottom plates joined on metal3 and top plates on metal4
+# CZC as a row of equal units when a side is over the generator's 30 um, bottom
+# plates joined on metal3 between the units and top plates on metal4 above them
 lassign $cap_size(cmzero) cap_w cap_l
 set split [expr {int(ceil(max($cap_w, $cap_l) / 30.0))}]
-if {$split > 2} { error "CZC needs more than a 2 x 2 array" }
-set unit_w [expr {$cap_w / $split}]
-set unit_l [expr {$cap_l / $split}]
+set count [expr {$split * $split}]
 set czc_top [expr {$y1 - [i 3.0]}]
-set half_gap [expr {$split > 1 ? $plate_gap / 2 : 0}]
+set x 0
 set units {}
-for {set row 0} {$row < $split} {incr row} {
-    foreach side [lrange {1 -1} 0 [expr {$split - 1}]] {
-        set name CZC_${row}_[expr {$side > 0}]
-        set edge [expr {$split > 1 ? $half_gap : -[i [expr {($unit_w + 0.4) / 2}]]}]
-        lassign [capacitor $name $unit_w $unit_l $side $edge 0] box
-        shift $name 0 [expr {$czc_top - $row * ([lindex $box 3] - [lindex $box 1] + $plate_gap) - [lindex $box 3]}]
-        lappend units [concat $row $side [plates $name $side]]
-    }
+for {set k 0} {$k < $count} {incr k} {
+    set side [expr {2 * $k < $count ? -1 : 1}]
+    set name CZC_$k
+    capacitor $name [expr {$cap_w / $split}] [expr {$cap_l / $split}] $side 0 0
+    select clear
+    select cell $name
+    lassign [select bbox] gx1 gy1 gx2 gy2
+    lassign [instance list abutment $name] x1 y1 x2 y2
+    shift $name [expr {$x - $gx1}] [expr {$czc_top - $y2}]
+    set x [expr {$x + $gx2 - $gx1 + $plate_gap}]
+    lappend units $name $side
 }
-foreach unit $units {
-    lassign $unit row side box strip plate
+set row_width [expr {$x - $plate_gap}]
+foreach {name side} $units { shift $name [expr {-$row_width / 2}] 0 }
+
+set bar_y [expr {$czc_top + [i 1.0]}]
+set previous {}
+foreach {name side} $units {
+    lassign [plates $name $side] box strip plate
     lassign $box x1 y1 x2 y2
-    set cx [expr {($x1 + $x2) / 2}]
     set cy [expr {($y1 + $y2) / 2}]
-    if {$split > 1 && $side > 0} {
-        hwire m3 [expr {$x1 - $plate_gap - 200}] [expr {$x1 + 200}] $cy 400
-        hwire m4 [expr {[lindex $plate 0] - $plate_gap - 360}] [expr {[lindex $plate 0] + 200}] $cy 400
+    set cx [expr {([lindex $plate 0] + [lindex $plate 2]) / 2}]
+    vwire4 nzc $cx [expr {[lindex $plate 3] - 200}] $bar_y 200
+    record_plates $name $side nzc vss
+    lappend tabs $cx
+    if {$previous ne ""} {
+        select clear
+        select cell $previous
+        set left_end [lindex [select bbox] 2]
+        select cell $name
+        set right_start [lindex [select bbox] 0]
+        select clear
+        hwire m3 [expr {$left_end - 100}] [expr {$right_start + 100}] $cy 400
     }
-    if {$row > 0} {
-        vwire m3 $cx [expr {$y2 - 200}] [expr {$y2 + $plate_gap + 200}] 400
-        vwire m4 $cx [expr {[lindex $plate 3] - 200}] [expr {[lindex $plate 3] + $plate_gap + 360}] 400
-    }
-    if {$row == 0 && $side < 0 || $split == 1} { set first_plate $plate }
+    set previous $name
 }
+set bar_left [expr {min([lindex $tabs 0], -$rzc_end) - 100}]
+set bar_right [expr {max([lindex $tabs end], -$rzc_end) + 100}]
+hwire4 nzc $bar_left $bar_right $bar_y 100
 
 # top plates to RZC, bottom plates to the ground trunk
-vwire m4 [expr {-$rzc_end}] [expr {[lindex $first_plate 3] - 200}] $rzc_y 100
+vwire4 nzc [expr {-$rzc_end}] $bar_y $rzc_y 100
 hwire m3 [expr {min(-[i 3.0], $trunk_x(vss) - [i 1.0])}] [expr {max([i 3.0], $trunk_x(vss) + [i 1.0])}] $czc_top 200
 reach vss $czc_top
+
+# No two metal4 shapes of different nets closer than the 0.3 um spacing
+foreach a $metal4 {
+    foreach b $metal4 {
+        lassign $a net1 ax1 ay1 ax2 ay2
+        lassign $b net2 bx1 by1 bx2 by2
+        if {$net1 eq $net2} { continue }
+        if {$ax1 < $bx2 + 60 && $bx1 < $ax2 + 60 && $ay1 < $by2 + 60 && $by1 < $ay2 + 60} {
+            error "metal4 of $net1 and $net2 meet near ([expr {$ax1 / 200.0}], [expr {$ay1 / 200.0}]) um"
+        }
+    }
+}
 
 # Trunks and port labels
 foreach net $trunk_order {
