@@ -60,10 +60,11 @@ signoff: layout
 
 # magic exits 0 even when the script fails, so the GDS is the proof of a clean run
 build/layout/ed_core.gds: layout/ed_core.tcl | tools
+	@command -v magic >/dev/null || { echo "magic is not on PATH"; exit 1; }
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
-	@test -s $@ || { echo "layout/ed_core.tcl wrote no $@"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/ed_core.log 2>&1
+	@test -s $@ || { grep -i -A3 error build/layout/ed_core.log; echo "layout/ed_core.tcl wrote no $@"; exit 1; }
 
 # the leaves less their estimated wire loads (Cw), which no layout holds
 build/lvs/%.spice: build/netlist/%.spice

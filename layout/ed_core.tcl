@@ -213,7 +213,6 @@ foreach dev [array names mos] {
 # side, so a row has one ring and one well. The ring carries metal1 only on its sides,
 # which leaves the gate contact rows free for the gate straps.
 set unit_options {guard 1 viagl 100 viagr 100 viagt 0 viagb 0}
-set trunk_nets {}
 array set band_y {}
 array set gate_y {}
 set bands {}
@@ -332,6 +331,7 @@ proc draw_row {index devices top} {
 
 # Transistor rows
 set top 0
+set row_spans {}
 set core_left 0
 set core_right 0
 set index 0
