@@ -56,14 +56,23 @@ C {devices/lab_pin.sym} 20 90 0 1 {name=l27 lab=ns}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l28 lab=vbn}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l30 lab=vss}
-T {zero below the loop crossover} 600 -360 0 0 0.2 0.2 {}
+T {zero below the loop crossover; CZC in four units, as the generator stops at 30 um} 600 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 -280 0 0 {name=RZC W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 -310 0 1 {name=l31 lab=vcmfb}
 C {devices/lab_pin.sym} 620 -250 0 1 {name=l32 lab=nzc}
 C {devices/lab_pin.sym} 600 -280 0 0 {name=l33 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -80 0 0 {name=CZC model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -110 0 1 {name=l34 lab=nzc}
-C {devices/lab_pin.sym} 620 -50 0 1 {name=l35 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -80 0 0 {name=CZC1 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -110 0 1 {name=lz0a lab=nzc}
+C {devices/lab_pin.sym} 620 -50 0 1 {name=lz0b lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -80 0 0 {name=CZC2 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 -110 0 1 {name=lz1a lab=nzc}
+C {devices/lab_pin.sym} 780 -50 0 1 {name=lz1b lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -80 0 0 {name=CZC3 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 940 -110 0 1 {name=lz2a lab=nzc}
+C {devices/lab_pin.sym} 940 -50 0 1 {name=lz2b lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -80 0 0 {name=CZC4 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -110 0 1 {name=lz3a lab=nzc}
+C {devices/lab_pin.sym} 1100 -50 0 1 {name=lz3b lab=vss}
 T {wire load estimates} 600 40 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 120 0 0 {name=Cw1 m=1 value=10f}
 C {devices/lab_pin.sym} 600 90 0 0 {name=l36 lab=vcmd}
