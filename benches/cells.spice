@@ -1,7 +1,4 @@
 * Eupnea-drive cells for the testbenches
-.include ../build/netlist/ed_stage1.spice
-.include ../build/netlist/ed_stage2.spice
-.include ../build/netlist/ed_cmfb.spice
 .include ../build/netlist/ed_bias.spice
 .include ../build/netlist/ed_rnet.spice
 .include ../spice/ed_core.spice

@@ -1,5 +1,6 @@
 * Eupnea-drive first-stage common-mode loop: Tian probe in both replica-gate ties, symmetric
 .include cells.spice
+.include leaves.spice
 .include supplies.spice
 
 .param vdd=1.8

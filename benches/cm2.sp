@@ -1,5 +1,6 @@
 * Eupnea-drive output common-mode loop: Tian probe in vcmfb
 .include cells.spice
+.include leaves.spice
 .include supplies.spice
 
 .param vdd=1.8

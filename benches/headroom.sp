@@ -1,5 +1,6 @@
 * Eupnea-drive headroom: least VDS - VDSAT through idle and a full-scale step both ways
 .include cells.spice
+.include leaves.spice
 .include supplies.spice
 
 .param vdd=1.8

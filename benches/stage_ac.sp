@@ -1,5 +1,6 @@
 * Eupnea-drive stage gains: loaded gain of each stage and gm, gds of the main devices, closed loop at 1 Hz
 .include cells.spice
+.include leaves.spice
 .include supplies.spice
 
 .param vdd=1.8

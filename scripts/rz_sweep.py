@@ -138,6 +138,10 @@ def prepare(scale, found, target):
     text = schematic.read_text()
     schematic.write_text(with_length(text, found, target))
 
+    # the core as its leaves with their wire-load estimates, in place of the netlists that LVS reads
+    config = copy / CONFIG
+    config.write_text(config.read_text().replace("build/lvs/", "build/netlist/"))
+
     result = subprocess.run(["make", "netlist"], cwd=copy, capture_output=True, text=True)
     (copy / "build").mkdir(exist_ok=True)
     (copy / "build" / "netlist.log").write_text(result.stdout + result.stderr)
