@@ -4,10 +4,10 @@ import datetime
 import re
 import subprocess
 import sys
-import textwrap
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from pages import list_table, load, paragraph
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
@@ -40,15 +40,6 @@ NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+?)(?: on the \w+)?: (.*)$")
 ROW_VALUE = re.compile(rf"^({NUMBER}) (\S+) \(([^)]*)\) at \S+ ?([^;]*)")
 
-
-def load(path):
-    config = tomllib.loads((ROOT / path).read_text())
-    includes = config.get("include", [])
-    for name in [includes] if isinstance(includes, str) else includes:
-        included = load(name)
-        for key in ("corner", "spec", "bench"):
-            config[key] = included.get(key, []) + config.get(key, [])
-    return config
 
 
 def simulate(corner, bench, sweep):
@@ -144,15 +135,6 @@ def judge(run, bench, figure, row, spec):
     return line
 
 
-def list_table(header, rows, widths=None):
-    text = [".. list-table::", "   :header-rows: 1"] + ([f"   :widths: {widths}"] if widths else []) + [""]
-    for cells in [header] + rows:
-        text += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
-    return text
-
-
-def paragraph(words):
-    return textwrap.fill(words, 90, break_on_hyphens=False).splitlines() + [""]
 
 
 def main():

@@ -1,9 +1,11 @@
 import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
 spec = importlib.util.spec_from_file_location("rz_sweep", ROOT / "scripts" / "rz_sweep.py")
 rz_sweep = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(rz_sweep)

@@ -20,7 +20,7 @@ needs, and the output-stage current is four times the bleed with no reference of
  inm --Rin 4k----+-- vip  | MC1 MC2 |------| Cc, Rz  | outm ---+-- 2 pF
                  |        +---------+ vo1p +---------+         |
                  +------------------ Rf 16k ------------------+
-                         vbn vbp vcn             ^ vcmfb
+                         vbn vbp                 ^ vcmfb
  ibias --[ bias ]                                |
                        [ cmfb: RCM, CCM, 5T OTA ]+ <- outp, outm, vocm
 ```
@@ -79,10 +79,10 @@ outp back to vim.
 |---|---|---|
 | eupnea_drive | SPICE, spice/eupnea_drive.spice | ed_core, ed_bias, ed_rnet |
 | ed_core | SPICE, spice/ed_core.spice | ed_stage1, ed_stage2, ed_cmfb, and the ties from vo1 to the MC gates |
-| ed_stage1 | xschem | pair M1, M2 with cascodes M1c, M2c (nfet_01v8_lvt), tail M0, loads M3, M4, bleed MC1, MC2 |
+| ed_stage1 | xschem | pair M1, M2 with cascodes M1c, M2c (nfet_01v8_lvt), tail M0, loads M3, M4, bleed MC1, MC2, cascode bias M5, M6 on the tail node |
 | ed_stage2 | xschem | M11, M13 (pfet_01v8_lvt), degenerated loads M12, M14, Cc and Rz each side |
 | ed_cmfb | xschem | RCM and CCM each side, 5T OTA, series R and C from vcmfb to vss |
-| ed_bias | xschem | bias diode with an RC filter, vbp mirror, vcn replica |
+| ed_bias | xschem | bias diode with an RC filter, vbp mirror |
 | ed_rnet | xschem | Rin and Rf from one 4 kOhm res_high_po unit; it also has a vss port for the resistor bodies |
 
 Each device carries the reason for its size beside it in the schematic. Resistors are
