@@ -5,12 +5,14 @@ array set mos_size {
     pair      {nfet_01v8_lvt  64 0.5  16  4}
     cascode   {nfet_01v8_lvt  64 0.35 16  4}
     load      {pfet_01v8      80 1    16  4}
-    tail      {nfet_01v8     272 2    68 17}
-    bleed     {pfet_01v8_lvt  25 0.75  5  5}
-    output    {pfet_01v8_lvt 100 0.75 20  5}
-    outload   {nfet_01v8      72 1    12  3}
-    otapair   {nfet_01v8_lvt  16 1     4  2}
-    otamirror {pfet_01v8_lvt  24 1     4  2}
+    replica   {pfet_01v8      20 1     4  4}
+    diode     {nfet_01v8       2 0.6   1  1}
+    tail      {nfet_01v8     288 2    72 18}
+    bleed     {pfet_01v8_lvt  50 0.75 10  5}
+    output    {pfet_01v8_lvt 200 0.75 40  5}
+    outload   {nfet_01v8      36 0.5   6  3}
+    otapair   {nfet_01v8_lvt  16 3     4  2}
+    otamirror {pfet_01v8_lvt  20 2     4  2}
     otatail   {nfet_01v8      32 2     8  4}
 }
 
@@ -22,11 +24,11 @@ array set res_size {
     cmzero       {0p69  20   1}
 }
 
-# cap_mim_m3_1 sizes: W and L (um)
+# cap_mim_m3_1 sizes: W and L (um), units in parallel
 array set cap_size {
-    miller   {26.3 26.3}
-    detector {10   10}
-    cmzero   {31.5 31.5}
+    miller   {26.3  26.3  1}
+    detector {14    14    1}
+    cmzero   {15.75 15.75 4}
 }
 
 # MOS devices: size, drain, gate, source
@@ -37,6 +39,8 @@ array set mos {
     M2c {cascode   vo1p  vcn   d2}
     M3  {load      vo1m  vbp   vdd}
     M4  {load      vo1p  vbp   vdd}
+    M5  {replica   vcn   vbp   vdd}
+    M6  {diode     vcn   vcn   tail}
     M0  {tail      tail  vbn   vss}
     MC1 {bleed     tail  vo1p  vdd}
     MC2 {bleed     tail  vo1m  vdd}
@@ -57,7 +61,7 @@ set trunk_order {
     vbp vcn vdd tail vss vddo vbn ns nd vcmfb vcmd vocm
     vim d2 vo1p s12 outm
 }
-set ports {vdd vddo vss vip vim outp outm vocm vbn vbp vcn}
+set ports {vdd vddo vss vip vim outp outm vocm vbn vbp}
 
 # Spacing (um)
 set row_gap 2.5
@@ -157,23 +161,38 @@ proc unit_count {dev} {
     return [expr {$fingers / $unit}]
 }
 
-proc abba {a b} {
-    set n [unit_count $a]
-    if {[unit_count $b] != $n} { error "$a and $b differ in unit count" }
+proc abba {a b {n ""}} {
+    if {$n eq ""} {
+        set n [unit_count $a]
+        if {[unit_count $b] != $n} { error "$a and $b differ in unit count" }
+    }
     set seq {}
     for {set k 0} {$k < $n / 2} {incr k} { lappend seq $a $b $b $a }
-    if {$n % 2} {
-        set half [expr {[llength $seq] / 2}]
-        set seq [concat [lrange $seq 0 [expr {$half - 1}]] [list $a $b] [lrange $seq $half end]]
-    }
+    if {$n % 2} { set seq [centre $seq [list $a $b]] }
     return $seq
 }
 
-# a and b interdigitated, with c and d interdigitated at the centre
-proc abba_centre {a b c d} {
-    set outer [abba $a $b]
-    set half [expr {[llength $outer] / 2}]
-    return [concat [lrange $outer 0 [expr {$half - 1}]] [abba $c $d] [lrange $outer $half end]]
+proc centre {seq middle} {
+    set half [expr {[llength $seq] / 2}]
+    return [concat [lrange $seq 0 [expr {$half - 1}]] $middle [lrange $seq $half end]]
+}
+
+# a and b interdigitated with c and d at the centre, split over rows that mirror
+# one another, so every row holds its share of each device
+proc centre_rows {a b c d rows} {
+    if {[unit_count $a] != [unit_count $b] || [unit_count $c] != [unit_count $d]} {
+        error "$a and $b, or $c and $d, differ in unit count"
+    }
+    if {[unit_count $a] % $rows || [unit_count $c] % $rows} {
+        error "$a, $b, $c and $d do not share $rows rows evenly"
+    }
+    set outer [abba $a $b [expr {[unit_count $a] / $rows}]]
+    set row [centre $outer [abba $c $d [expr {[unit_count $c] / $rows}]]]
+    set result {}
+    for {set k 0} {$k < $rows} {incr k} {
+        lappend result [expr {$k % 2 ? [lreverse $row] : $row}]
+    }
+    return $result
 }
 
 # big split over rows, each row with its share of small at the centre
@@ -184,16 +203,19 @@ proc share_rows {big small rows} {
         error "$big and $small do not share $rows rows evenly"
     }
     set side [lrepeat [expr {$nb / (2 * $rows)}] $big]
-    set centre [lrepeat [expr {$ns / $rows}] $small]
-    return [lrepeat $rows [concat $side $centre $side]]
+    set middle [lrepeat [expr {$ns / $rows}] $small]
+    return [lrepeat $rows [concat $side $middle $side]]
 }
 
 # Rows, top to bottom
+# M6 has a row of its own between the cascodes and the pair, because no other row
+# has its finger width.
 set rows [list \
-    [abba_centre M13 M11 MC1 MC2] \
-    [abba M3 M4] \
+    {*}[centre_rows M13 M11 MC1 MC2 2] \
+    [centre [abba M3 M4] M5] \
     [abba MA3 MA4] \
     [abba M1c M2c] \
+    M6 \
     [abba M1 M2] \
     {*}[share_rows M0 MA5 2] \
     [abba MA1 MA2] \
@@ -227,6 +249,14 @@ proc draw_row {index devices top} {
     lassign [size_of [lindex $devices 0]] type total length fingers
     set width [expr {$total / double($fingers)}]
     set supply [well_net $type]
+
+    # the bands and the shared ring sides assume one device type and finger width a row
+    foreach dev $devices {
+        lassign [size_of $dev] dtype dtotal dlength dfingers
+        if {$dtype ne $type || abs($dtotal / double($dfingers) - $width) > 1e-9} {
+            error "row $index mixes [lindex $devices 0] with $dev of another type or finger width"
+        }
+    }
 
     # units, with a dummy finger at each end
     set units [concat [list dummy] $devices [list dummy]]
@@ -570,18 +600,16 @@ route vcmfb $rzc_end $rzc_y
 via1 $trunk_x(vss) $y2
 via2 $trunk_x(vss) $y2
 
-# CZC as a row of equal units when a side is over the generator's 30 um, bottom
-# plates joined on metal3 between the units and top plates on metal4 above them
-lassign $cap_size(cmzero) cap_w cap_l
-set split [expr {int(ceil(max($cap_w, $cap_l) / 30.0))}]
-set count [expr {$split * $split}]
+# CZC as a row of its units, bottom plates joined on metal3 between the units and
+# top plates on metal4 above them
+lassign $cap_size(cmzero) cap_w cap_l count
 set czc_top [expr {$y1 - [i 3.0]}]
 set x 0
 set units {}
-for {set k 0} {$k < $count} {incr k} {
-    set side [expr {2 * $k < $count ? -1 : 1}]
-    set name CZC_$k
-    capacitor $name [expr {$cap_w / $split}] [expr {$cap_l / $split}] $side 0 0
+for {set k 1} {$k <= $count} {incr k} {
+    set side [expr {2 * $k <= $count ? -1 : 1}]
+    set name CZC$k
+    capacitor $name $cap_w $cap_l $side 0 0
     select clear
     select cell $name
     lassign [select bbox] gx1 gy1 gx2 gy2
