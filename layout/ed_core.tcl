@@ -6,7 +6,7 @@ array set mos_size {
     cascode   {nfet_01v8_lvt  64 0.35 16  4}
     load      {pfet_01v8      80 1    16  4}
     replica   {pfet_01v8      20 1     4  4}
-    diode     {nfet_01v8       2 0.6   1  1}
+    diode     {nfet_01v8       2 0.7   1  1}
     tail      {nfet_01v8     288 2    72 18}
     bleed     {pfet_01v8_lvt  50 0.75 10  5}
     output    {pfet_01v8_lvt 200 0.75 40  5}

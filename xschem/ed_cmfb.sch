@@ -73,10 +73,10 @@ C {devices/lab_pin.sym} 940 -50 0 1 {name=lz2b lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -80 0 0 {name=CZC4 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -110 0 1 {name=lz3a lab=nzc}
 C {devices/lab_pin.sym} 1100 -50 0 1 {name=lz3b lab=vss}
-T {wire load estimates} 600 40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 120 0 0 {name=Cw1 m=1 value=10f}
+T {wire load estimates, from the extracted core} 600 40 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 120 0 0 {name=Cw1 m=1 value=80f}
 C {devices/lab_pin.sym} 600 90 0 0 {name=l36 lab=vcmd}
 C {devices/lab_pin.sym} 600 150 0 0 {name=l37 lab=vss}
-C {devices/capa.sym} 760 120 0 0 {name=Cw2 m=1 value=20f}
+C {devices/capa.sym} 760 120 0 0 {name=Cw2 m=1 value=30f}
 C {devices/lab_pin.sym} 760 90 0 0 {name=l38 lab=vcmfb}
 C {devices/lab_pin.sym} 760 150 0 0 {name=l39 lab=vss}

@@ -71,18 +71,21 @@ C {devices/lab_pin.sym} 1220 -450 0 1 {name=l43 lab=vcn}
 C {devices/lab_pin.sym} 1180 -480 0 0 {name=l44 lab=vbp}
 C {devices/lab_pin.sym} 1220 -510 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 1220 -480 0 1 {name=l46 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -280 0 0 {name=M6 W=2 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -280 0 0 {name=M6 W=2 L=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -310 0 1 {name=l47 lab=vcn}
 C {devices/lab_pin.sym} 1180 -280 0 0 {name=l48 lab=vcn}
 C {devices/lab_pin.sym} 1220 -250 0 1 {name=l49 lab=tail}
 C {devices/lab_pin.sym} 1220 -280 0 1 {name=l50 lab=vss}
-T {wire load estimates} 600 -40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 40 0 0 {name=Cw1 m=1 value=30f}
+T {wire load estimates, from the extracted core} 600 -40 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 40 0 0 {name=Cw1 m=1 value=130f}
 C {devices/lab_pin.sym} 600 10 0 0 {name=l37 lab=vo1p}
 C {devices/lab_pin.sym} 600 70 0 0 {name=l38 lab=vss}
-C {devices/capa.sym} 760 40 0 0 {name=Cw2 m=1 value=30f}
+C {devices/capa.sym} 760 40 0 0 {name=Cw2 m=1 value=130f}
 C {devices/lab_pin.sym} 760 10 0 0 {name=l39 lab=vo1m}
 C {devices/lab_pin.sym} 760 70 0 0 {name=l40 lab=vss}
-C {devices/capa.sym} 920 40 0 0 {name=Cw3 m=1 value=20f}
+C {devices/capa.sym} 920 40 0 0 {name=Cw3 m=1 value=170f}
 C {devices/lab_pin.sym} 920 10 0 0 {name=l41 lab=tail}
 C {devices/lab_pin.sym} 920 70 0 0 {name=l42 lab=vss}
+C {devices/capa.sym} 1080 40 0 0 {name=Cw4 m=1 value=50f}
+C {devices/lab_pin.sym} 1080 10 0 0 {name=l51 lab=vcn}
+C {devices/lab_pin.sym} 1080 70 0 0 {name=l52 lab=vss}

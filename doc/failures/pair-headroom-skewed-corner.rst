@@ -17,7 +17,7 @@ During the 1 ns input edge the pair is overdriven by 0.12 V, the tail rises by a
 Fix
 ---
 The cascode gate now rides on the tail. M5, one bias unit from vbp, feeds a
-diode-connected regular-Vt nfet_01v8 (M6, W 2 L 0.6) whose source is the tail node, and
+diode-connected regular-Vt nfet_01v8 (M6, W 2 L 0.7) whose source is the tail node, and
 M0 has one more unit to take that current back. The regular-Vt diode sits about one
 VDSAT plus 70 mV above the lvt cascode's VGS and tracks it over process and temperature,
 so M1 and M2 keep 61 mV to 100 mV at every corner whatever the input common mode. The
