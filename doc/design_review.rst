@@ -101,10 +101,13 @@ A case whose cover is not built yet is on the pending list.
        and are judged on the schematic. Layout capacitance could push settling past
        100 ns while the row still passes.
      - serious
-     - Once ed_core is drawn it gets its layout key in signoff/eupnea.toml, so every row
-       simulates the extracted core, and a configuration of kind analog for its DRC, LVS
-       and extraction.
-     - not built yet (on the pending list as extracted_rows and layout_ed_core).
+     - ed_core is drawn, and signoff/eupnea.toml gives it its layout key, so every
+       testbench around eupnea_drive (step, loop, aol, idle, noise, startup, thd)
+       simulates the extracted core. cm1, cm2, headroom and stage_ac compose the core from
+       its schematic leaves, whose wire-load estimates now come from the extraction. A
+       configuration of kind analog holds the drawn core to DRC, LVS and the settling row.
+     - settling, pm_differential and dc_gain (locked) on the extracted core at every
+       corner; signoff/ed_core.toml (drc, lvs, pex, settling, and a planted layout fault).
    * - S2
      - startup: an amplifier that powers up with both outputs at a rail stops moving soon
        after the ramp, and the time to within 1 mV of the final values still passes.

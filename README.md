@@ -11,6 +11,9 @@ replica bleed: MC1 and MC2 take the first-stage outputs on their gates and retur
 into the source node of an oversized tail. They run at the current density of the output
 devices M11 and M13, so the first-stage outputs settle at the VSG that the output stage
 needs, and the output-stage current is four times the bleed with no reference of its own.
+The pair's cascode gate vcn rides one regular-Vt diode (M6) above the tail node, fed by
+one bias unit (M5), so the pair keeps its VDS whatever the input common mode and the
+supply do, and the cascodes take up the rest of the window below vo1.
 
 ```
                  +------------------ Rf 16k ------------------+
@@ -78,7 +81,7 @@ outp back to vim.
 | Cell | Form | Contents |
 |---|---|---|
 | eupnea_drive | SPICE, spice/eupnea_drive.spice | ed_core, ed_bias, ed_rnet |
-| ed_core | SPICE, spice/ed_core.spice | ed_stage1, ed_stage2, ed_cmfb, and the ties from vo1 to the MC gates |
+| ed_core | SPICE, spice/ed_core.spice; drawn, layout/ed_core.tcl | ed_stage1, ed_stage2, ed_cmfb, and the ties from vo1 to the MC gates |
 | ed_stage1 | xschem | pair M1, M2 with cascodes M1c, M2c (nfet_01v8_lvt), tail M0, loads M3, M4, bleed MC1, MC2, cascode bias M5, M6 on the tail node |
 | ed_stage2 | xschem | M11, M13 (pfet_01v8_lvt), degenerated loads M12, M14, Cc and Rz each side |
 | ed_cmfb | xschem | RCM and CCM each side, 5T OTA, series R and C from vcmfb to vss |
@@ -88,20 +91,38 @@ outp back to vim.
 Each device carries the reason for its size beside it in the schematic. Resistors are
 res_high_po and capacitors cap_mim_m3_1.
 
+## Layout
+
+![ed_core layout](doc/ed_core_layout.png)
+
+ed_core is drawn by a Magic script (layout/ed_core.tcl) that places the kit's device
+generators and wires them with explicit paint, so a size change is an edit of the tables
+at its top. The pair and its cascodes are common-centroid rows (ABBA) with dummies at
+both ends. MC1, MC2, M11 and M13 share two mirrored rows, each M13 M11 M11 M13, MC1 MC2,
+M13 M11 M11 M13 with the bleed devices swapped in the second, so the 1:4 replica ratio
+and the bleed pair both sit on the axis. M3, M4 and M5 share one row, as do M12 and M14,
+the OTA pair and the OTA mirror, each interdigitated with dummies. The Miller RC, the
+detector and the degeneration resistors are mirrored about the cell's axis, and the
+vcmfb RC sits below. The drawn core measures AREA_UM2 um2 (ed_core.area_um2 in the run
+of `make test` named under Results), with zero DRC errors and an LVS match.
+
 ## Building and testing
 
-The project needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice and `signoff`, the
-sign-off command installed on the build machines. Python 3 with NumPy and pytest runs the
+The project needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice, Magic and `signoff`,
+the sign-off command installed on the build machines, which runs DRC, LVS and the
+extraction of the drawn core itself. Python 3 with NumPy and pytest runs the
 extractors and the unit tests, and the Makefile installs those two from PyPI.
 
 ```
 make            # netlist the schematics and run the step testbench at tt
 make test       # unit tests, then signoff run on every configuration in signoff/
+make layout     # draw ed_core into build/layout/ed_core.gds (Magic), and the netlists LVS reads
+make picture    # redraw doc/ed_core_layout.png from the GDS (KLayout, with $PYTHON_EXE)
 make crossings  # every bench once at the crossing corners, outside CI (doc/crossings.rst)
 make rz-sweep   # loop and step with Rz1 and Rz2 at 80% and 120%, every corner, outside CI
 ```
 
-`.ci/run` installs make if it is missing and runs `make test`. signoff's last line is its
+`.ci/run` installs make and patch if they are missing and runs `make test`. signoff's last line is its
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list, and CI passes on it.
 
@@ -117,9 +138,10 @@ signoff sim signoff/eupnea.toml step --corner tt
 |---|---|
 | xschem/ | leaf schematics |
 | spice/ | ed_core and eupnea_drive |
+| layout/ | the Magic script of ed_core and the KLayout script of its picture |
 | benches/ | ngspice testbenches, one per bench, and their shared fixtures |
 | python/eupnea/ | extractors for settling, phase margin (Tian's method), loaded open-loop gain and THD |
-| signoff/ | the configuration, a copy of the locked limits, and the pending list |
-| tests/ | unit tests, with their own decks in tests/cases/ |
-| scripts/ | the Rz sweep behind `make rz-sweep` |
-| doc/ | design review, the Tian probe, the Rz sweep record (generated), and a note for each design failure met so far |
+| signoff/ | the configurations (eupnea for the whole circuit, ed_core for the drawn core), copies of the locked limits, and the pending list |
+| tests/ | unit tests, with their own decks in tests/cases/, and the planted faults in tests/faults/ |
+| scripts/ | the crossing and Rz sweeps behind `make crossings` and `make rz-sweep` |
+| doc/ | design review, the Tian probe, the crossing and Rz sweep records (generated), the layout picture, and a note for each design failure met so far |
