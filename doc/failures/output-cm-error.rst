@@ -25,7 +25,8 @@ resistance up, and the vcmfb pole moved far enough out that the margin at fast r
 50 to 74 degrees with the same OTA (trial runs of ``signoff sim signoff/eupnea.toml
 cm2``). We spent that margin on gain: the OTA pair is at L 3 (W 16) and the mirror at L 2
 (W 20), wide enough to centre the error between the supply extremes, and CCM is 0.4 pF.
-In the schematic runs the error now lies between -3.0 mV (slow_high_supply) and
-+3.5 mV (slow_cold) at every corner and both source common modes, and the loop keeps at
-least 62.9 degrees (fast_hot). The rows cm_error_idle and cm_error_step hold it at 5 mV
-from now on.
+In the CI run of commit a907f61 (extracted core) the error lies between -3.2 mV and
++3.45 mV at the ten corners of the sign-off configuration and both source common modes,
+and the loop keeps at least 61.8 degrees (fs_cold, schematic leaves). The second run of
+``make crossings`` adds 59.1 degrees at the ss corner with res and cap low. The rows
+cm_error_idle and cm_error_step hold the error at 5 mV from now on.

@@ -20,12 +20,13 @@ The cascode gate now rides on the tail. M5, one bias unit from vbp, feeds a
 diode-connected regular-Vt nfet_01v8 (M6, W 2 L 0.7) whose source is the tail node, and
 M0 has one more unit to take that current back. The regular-Vt diode sits about one
 VDSAT plus 70 mV above the lvt cascode's VGS and tracks it over process and temperature,
-so M1 and M2 keep 61 mV to 100 mV at every corner whatever the input common mode. The
+so M1 and M2 keep their margin at every corner whatever the input common mode. The
 cascodes then carry the common-mode and supply range, and to give them room MC1, MC2,
 M11 and M13 went to twice the width (W 50 and W 200 at L 0.75), which lifts vo1 by about
 60 mV and shrinks its dip in the step. The vcn branch and port of ed_bias went away.
 
-In the schematic runs of ``signoff sim`` on each corner of signoff/eupnea.toml the least
-margin is now 61 mV (M1 at the ss corner with res and cap low, a crossing) and 72 mV at
-sf_hot, whose corner stays in the sign-off configuration. The differential margin at
-fast moved from 70.2 to 70.9 degrees. The page on the crossing corners has the whole table.
+In the CI run of commit a907f61 (schematic leaves with the extracted wire loads) the least
+margin over the ten corners of signoff/eupnea.toml is 65.8 mV (slow_cold, 0.85 V), and
+sf_hot, whose corner stays in the sign-off configuration, keeps 66.9 mV. The second run of
+``make crossings`` gives 63.3 mV at the ss corner with res and cap low, the least of the
+crossings. The differential margin, now on the extracted core, is 69.7 degrees at fast.

@@ -30,36 +30,66 @@ supply do, and the cascodes take up the rest of the window below vo1.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with the kit's junction
-areas and estimated wire loads), from the run of `make test` on 2026-12-25, whose
-`signoff run signoff/eupnea.toml` wrote them to build/signoff/eupnea/spec/table.md. Each
-row is the worst case over the corners tt, slow (ss, 1.62 V, 125 C), fast (ff, 1.98 V,
--40 C) and slow_cold (ss, 1.62 V, -40 C), at the source common modes the row names.
-Nothing has been drawn or extracted yet.
+The figures below come from the run of `bash .ci/run` in a fresh clone of commit a907f61
+on 2026-12-25 (`signoff run` on both configurations, whose tables are
+build/signoff/eupnea/spec/table.md and build/signoff/ed_core/spec/table.md). Each row is
+the worst case over the ten corners of the sign-off configuration (the locked tt, slow,
+fast and slow_cold, and six crossings where an earlier run had missed: sf_hot, fs_hot,
+fast_hot, fs_cold, fast_high_passives and slow_high_supply), at the source common modes
+the row names.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_tt: gain from the settled step, tt | -4.2 to -3.8 V/V | -3.948 | tt | met |
-| function: gain, source common mode 0.85 V and 0.95 V | -4.2 to -3.8 V/V | -3.939 | fast, 0.85 V | met |
-| settling: 0.1% of a 1.2 Vppd step, both edges | 100 ns or less | 47.5 ns | slow, 0.95 V | met |
-| pm_differential: differential loop phase margin | 55 deg or more | 70.2 deg | fast, 0.85 V | met |
-| pm_cm_first: first-stage common-mode loop | 45 deg or more | 83.9 deg | fast | met |
-| pm_cm_output: output common-mode loop | 45 deg or more | 59.1 deg | fast | met |
-| startup: 1 us supply ramp to within 1 mV | 5 us or less | 1.11 us | slow | met |
-| dc_gain: loaded open-loop DC gain | 60 dB or more | 74.6 dB | slow, 0.95 V | met |
-| iq_output: M11 and M13, 30 mismatch samples a corner | 480 to 720 uA | 664.7 uA | slow, sample 18 | met |
-| noise: input-referred at 1 MHz, 125 C | 25 nV/rtHz or less | 20.0 nV/rtHz | slow | met |
-| supply_current: tt, 1.8 V, 27 C | 1.8 mA or less | 1.07 mA | tt | met |
-| model_settling: model against transistors | 15% or less | | | pending (no model yet) |
-| thd (stretch): 1.2 Vppd, 100 kHz, slow | -70 dBc or better | -86.0 dBc | slow | met |
-| offset_sigma (stretch): 30 mismatch samples | 2 mV or less | 1.31 mV | tt | met |
-| headroom (project): least VDS - VDSAT in idle and the step | 50 mV or more | 65.5 mV | slow_cold, 0.95 V | met |
-| startup_state (project): final state after power-up | 20 mV or less | 8.4 mV | fast | met |
+The Source column says what was simulated. "Extracted" means the drawn core with its
+extracted wiring capacitance, inside the schematic bias block and resistor network; the
+testbenches around eupnea_drive (step, loop, aol, idle, noise, startup, thd) all see it.
+"Schematic" means cm1, cm2, headroom and stage_ac, which compose the core from its xschem
+leaves, with wire-load estimates taken from the extraction.
 
-The specification wants settling, the differential phase margin, the DC gain and the
-model comparison on the extracted core. Until ed_core is drawn those figures are the
-schematic's. Everything that is not built or not met yet is listed in signoff/pending,
-which CI prints.
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_tt: gain from the settled step, tt | -4.2 to -3.8 V/V | -3.948 | tt | extracted | met |
+| function: gain, source common mode 0.85 V and 0.95 V | -4.2 to -3.8 V/V | -3.938 | fast_hot, 0.85 V | extracted | met |
+| settling: 0.1% of a 1.2 Vppd step, both edges | 100 ns or less | 51.6 ns | sf_hot, 0.95 V | extracted | met |
+| pm_differential: differential loop phase margin | 55 deg or more | 66.0 deg | fs_cold, 0.85 V | extracted | met |
+| pm_cm_first: first-stage common-mode loop | 45 deg or more | 78.1 deg | fast_hot | schematic | met |
+| pm_cm_output: output common-mode loop | 45 deg or more | 61.8 deg | fs_cold | schematic | met |
+| startup: 1 us supply ramp to within 1 mV | 5 us or less | 1.19 us | fs_hot | extracted | met |
+| dc_gain: loaded open-loop DC gain | 60 dB or more | 66.1 dB | fs_hot, 0.85 V | extracted | met |
+| iq_output: M11 and M13, 30 mismatch samples a corner | 480 to 720 uA | 543.1 uA | slow_cold, sample 13 | extracted | met |
+| noise: input-referred at 1 MHz, 125 C | 25 nV/rtHz or less | 20.0 nV/rtHz | sf_hot | extracted | met |
+| supply_current: tt, 1.8 V, 27 C | 1.8 mA or less | 1.03 mA | tt | extracted | met |
+| model_settling: model against transistors | 15% or less | | | | pending (no model yet) |
+| thd (stretch): 1.2 Vppd, 100 kHz, slow | -70 dBc or better | -91.1 dBc | slow | extracted | met |
+| offset_sigma (stretch): 30 mismatch samples | 2 mV or less | 1.28 mV | tt | extracted | met |
+| headroom (project): least VDS - VDSAT in idle and the step | 50 mV or more | 65.8 mV | slow_cold, 0.85 V | schematic | met |
+| startup_state (project): final state after power-up | 20 mV or less | 6.2 mV | fs_cold | extracted | met |
+| cm_error_idle (project): output common mode at rest | 5 mV either way | 3.41 mV | slow_cold, 0.95 V | extracted | met |
+| cm_error_step (project): output common mode 100 ns after each edge | 5 mV either way | 3.45 mV | slow_cold, 0.95 V | extracted | met |
+| stage1_gain (project): loaded first-stage gain, slow and fast | 48 dB or more | 49.5 dB | slow | schematic | met |
+| stage2_gain (project): loaded output-stage gain, slow and fast | 18 dB or more | 24.9 dB | slow | schematic | met |
+| ed_core settling: the same row in the drawn core's own configuration | 100 ns or less | 50.1 ns | slow, 0.95 V | extracted | met |
+
+signoff labels the rows of the first table "met on the schematic", because ed_bias and
+ed_rnet are not drawn. ed_core passes DRC with zero errors, matches LVS and extracts
+1530 fF of wiring capacitance.
+
+The three rows that the specification wants on the extracted core moved by a few
+percent against the schematic. We ran step, loop and aol with `signoff sim --schematic`
+at each corner, on a copy of signoff/eupnea.toml whose ed_core schematic lists the leaves
+with their wire-load estimates (build/netlist/) in place of the ones LVS reads.
+
+| Row | Schematic, worst | Extracted, worst |
+|---|---|---|
+| settling | 48.7 ns (sf_hot) | 51.6 ns (sf_hot) |
+| pm_differential | 67.8 deg (fs_cold) | 66.0 deg (fs_cold) |
+| dc_gain | 66.9 dB (fs_hot) | 66.1 dB (fs_hot) |
+
+ngspice reaches the operating point of the AC testbenches only through its transient
+fallback, which signoff notes for the loop bench. At fast the fallback's operating point
+of the loop bench agreed within 0.1 mV with the end of a 6 us transient of the same deck
+(vo1, vcmfb, tail and the outputs).
+
+Everything that is not built or not met yet is listed in signoff/pending, which CI
+prints.
 
 ## Ports
 
@@ -103,8 +133,8 @@ M13 M11 M11 M13 with the bleed devices swapped in the second, so the 1:4 replica
 and the bleed pair both sit on the axis. M3, M4 and M5 share one row, as do M12 and M14,
 the OTA pair and the OTA mirror, each interdigitated with dummies. The Miller RC, the
 detector and the degeneration resistors are mirrored about the cell's axis, and the
-vcmfb RC sits below. The drawn core measures AREA_UM2 um2 (ed_core.area_um2 in the run
-of `make test` named under Results), with zero DRC errors and an LVS match.
+vcmfb RC sits below. The drawn core measures 20308 um2 (ed_core.area_um2 in the run
+named under Results), with zero DRC errors and an LVS match.
 
 ## Building and testing
 
