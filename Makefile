@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 .PHONY: all netlist test unit signoff crossings rz-sweep tools clean
 
-all: netlist build/requirements.stamp
+all: netlist layout build/requirements.stamp
 	signoff sim signoff/eupnea.toml step --corner tt
 
 netlist: $(NETLISTS)

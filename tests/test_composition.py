@@ -103,13 +103,17 @@ def test_core_is_its_three_leaves():
     assert sorted(cell for cell, _ in instances.values()) == ["ed_cmfb", "ed_stage1", "ed_stage2"]
 
 
-def test_swapped_tie_is_caught(tmp_path):
-    deck = (ROOT / "benches" / "cm1.sp").read_text()
-    swapped = deck.replace("vtianp xp vo1p", "vtianp xp vo1m", 1)
-    assert swapped != deck
-    (tmp_path / "cm1.sp").write_text(swapped)
+@pytest.mark.parametrize("bench, tie, swapped, probe", [
+    ("cm1", "vtianp xp vo1p", "vtianp xp vo1m", True),
+    ("stage_ac", "vo1p vo1m vo1p vo1m vbn", "vo1p vo1m vo1m vo1p vbn", False),
+])
+def test_swapped_tie_is_caught(tmp_path, bench, tie, swapped, probe):
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    changed = deck.replace(tie, swapped, 1)
+    assert changed != deck
+    (tmp_path / f"{bench}.sp").write_text(changed)
     core = expected(CORE, "ed_core", CORE_NETS)
-    assert composed(tmp_path / "cm1.sp", {cell for cell, _ in core.values()}) != core
+    assert composed(tmp_path / f"{bench}.sp", {cell for cell, _ in core.values()}, probe) != core
 
 
 def test_deck_without_probe_fails(tmp_path):
@@ -127,12 +131,3 @@ def test_probe_in_stage_bench_fails(tmp_path):
     (tmp_path / "stage_ac.sp").write_text(probed)
     with pytest.raises(AssertionError, match="holds a Tian probe"):
         composed(tmp_path / "stage_ac.sp", {"ed_stage1", "ed_stage2", "ed_cmfb"}, probe=False)
-
-
-def test_swapped_tie_in_stage_bench_is_caught(tmp_path):
-    deck = (ROOT / "benches" / "stage_ac.sp").read_text()
-    swapped = deck.replace("vo1p vo1m vo1p vo1m vbn", "vo1p vo1m vo1m vo1p vbn", 1)
-    assert swapped != deck
-    (tmp_path / "stage_ac.sp").write_text(swapped)
-    core = expected(CORE, "ed_core", CORE_NETS)
-    assert composed(tmp_path / "stage_ac.sp", {cell for cell, _ in core.values()}, probe=False) != core

@@ -144,7 +144,7 @@ extraction of the drawn core itself. Python 3 with NumPy and pytest runs the
 extractors and the unit tests, and the Makefile installs those two from PyPI.
 
 ```
-make            # netlist the schematics and run the step testbench at tt
+make            # netlist the schematics, draw the core and run the step testbench at tt
 make test       # unit tests, then signoff run on every configuration in signoff/
 make layout     # draw ed_core into build/layout/ed_core.gds (Magic), and the netlists LVS reads
 make picture    # redraw doc/ed_core_layout.png from the GDS (KLayout, with $PYTHON_EXE)
