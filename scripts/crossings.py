@@ -5,11 +5,9 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-from pages import list_table, load, paragraph
+from pages import ROOT, list_table, load, paragraph
 
-ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 LOCKED = "signoff/eupnea.limits.toml"
 OUTPUT = ROOT / "doc" / "crossings.rst"
@@ -39,7 +37,6 @@ ENTRIES = [
 NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+?)(?: on the \w+)?: (.*)$")
 ROW_VALUE = re.compile(rf"^({NUMBER}) (\S+) \(([^)]*)\) at \S+ ?([^;]*)")
-
 
 
 def simulate(corner, bench, sweep):
@@ -133,8 +130,6 @@ def judge(run, bench, figure, row, spec):
 
     line["status"] = f"failed: no row {row} printed, see {run['log']}"
     return line
-
-
 
 
 def main():

@@ -10,9 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from pages import list_table, load, paragraph
+from pages import ROOT, list_table, load, paragraph
 
-ROOT = Path(__file__).resolve().parents[1]
 SWEEP = ROOT / "build" / "rz-sweep"
 RECORD = ROOT / "doc" / "rz_sweep.rst"
 CONFIG = "signoff/eupnea.toml"
@@ -208,8 +207,6 @@ def simulate(run):
 
 def cell(run, name):
     return "**FAILED**" if run.failure else f"{run.values[name]:.1f}"
-
-
 
 
 def record(path, corner_table, width, drawn, sized, results):
