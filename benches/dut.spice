@@ -1,6 +1,8 @@
-* Amplifier with its 50 Ohm source resistors and the ADC sampling capacitors
+* Amplifier with its source resistors and the ADC sampling capacitors
+.param rsource=50
+.param cload=2p
 xdut vdd vddo 0 inp inm outp outm vocm ibias eupnea_drive
-rsp sp inp 50
-rsm sm inm 50
-cl1 outp 0 2p
-cl2 outm 0 2p
+rsp sp inp {rsource}
+rsm sm inm {rsource}
+cl1 outp 0 {cload}
+cl2 outm 0 {cload}

@@ -5,6 +5,8 @@
 .param vdd=1.8
 .param vicm=0.9
 .param tian=1
+.param rsource=50
+.param cload=2p
 
 * amplifier composed from its blocks, probe between the core outputs and the feedback network
 xcore vdd vddo 0 vip vim xp xm vocm vbn vbp ed_core
@@ -17,10 +19,10 @@ itianm 0 xm dc 0 ac {tian-1}
 
 vsp sp 0 {vicm}
 vsm sm 0 {vicm}
-rsp sp inp 50
-rsm sm inm 50
-cl1 outp 0 2p
-cl2 outm 0 2p
+rsp sp inp {rsource}
+rsm sm inm {rsource}
+cl1 outp 0 {cload}
+cl2 outm 0 {cload}
 
 .control
 set num_threads=1
