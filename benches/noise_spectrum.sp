@@ -1,4 +1,4 @@
-* Eupnea-drive input-referred noise spectrum, resistors and 50 Ohm source included
+* Eupnea-drive noise spectra, input-referred and at the output, resistors and 50 Ohm source included
 .include cells.spice
 .include supplies.spice
 .include dut.spice
@@ -13,6 +13,6 @@ vin sp sm dc 0 ac 1
 set num_threads=1
 noise v(outp,outm) vin dec 20 1k 1g
 setplot noise1
-wrdata noise_spectrum.txt inoise_spectrum
+wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
 .endc
 .end

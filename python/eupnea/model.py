@@ -41,6 +41,7 @@ class Parameters:
     noise_frequency: np.ndarray
     noise_density: np.ndarray   # V/rtHz, referred to the source
     offset_mv: list = field(default_factory=list)
+    noise_output: np.ndarray = None     # V/rtHz at outp - outm, same frequencies
 
     FIELDS = {"corner": str, "frequency": list, "loop_real": list, "loop_imag": list, "a0_db": float,
               "rin": float, "rf": float, "rs": float, "slew_rise": float, "slew_fall": float,
@@ -64,7 +65,7 @@ class Parameters:
 
     @classmethod
     def from_dict(cls, data, source="parameters"):
-        unknown = sorted(set(data) - set(cls.FIELDS) - {"offset_mv"})
+        unknown = sorted(set(data) - set(cls.FIELDS) - {"offset_mv", "noise_output"})
         if unknown:
             raise DataError(f"{source}: unknown parameter {unknown[0]}")
         for name, kind in cls.FIELDS.items():
@@ -106,10 +107,22 @@ class Parameters:
         offset = data.get("offset_mv", [])
         if not isinstance(offset, list):
             raise DataError(f"{source}: parameter offset_mv is not a list of numbers")
+        try:
+            offset = [float(value) for value in offset]
+        except (TypeError, ValueError):
+            raise DataError(f"{source}: parameter offset_mv holds something other than numbers") from None
+
+        noise_output = None
+        if "noise_output" in data:
+            if not isinstance(data["noise_output"], list):
+                raise DataError(f"{source}: parameter noise_output is not a list of numbers")
+            noise_output = vector("noise_output")
+            if len(noise_output) != len(noise_frequency) or np.any(noise_output < 0):
+                raise DataError(f"{source}: noise_output does not match noise_frequency, or is negative")
 
         return cls(data["corner"], frequency, loop, float(data["a0_db"]), float(data["rin"]),
                    float(data["rf"]), float(data["rs"]), float(data["slew_rise"]), float(data["slew_fall"]),
-                   noise_frequency, noise_density, [float(value) for value in offset])
+                   noise_frequency, noise_density, offset, noise_output)
 
     def to_dict(self):
         return {"corner": self.corner, "frequency": self.frequency.tolist(),
@@ -117,7 +130,8 @@ class Parameters:
                 "a0_db": self.a0_db, "rin": self.rin, "rf": self.rf, "rs": self.rs,
                 "slew_rise": self.slew_rise, "slew_fall": self.slew_fall,
                 "noise_frequency": self.noise_frequency.tolist(),
-                "noise_density": self.noise_density.tolist(), "offset_mv": self.offset_mv}
+                "noise_density": self.noise_density.tolist(), "offset_mv": self.offset_mv,
+                **({} if self.noise_output is None else {"noise_output": self.noise_output.tolist()})}
 
 
 # gain
@@ -177,6 +191,14 @@ def integrated_noise(p, band=ADC_BAND):
     points = np.concatenate(([low], f[inside], [high]))
     power = np.array([noise_density(p, point) ** 2 for point in points])
     return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(points))))
+
+
+def sampled_noise(p):
+    """RMS noise at the output over the whole sweep, which is what a sampling ADC folds into its band."""
+    if p.noise_output is None:
+        raise DataError("no output noise spectrum in the parameters")
+    power = p.noise_output ** 2
+    return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(p.noise_frequency))))
 
 
 # loop
@@ -267,6 +289,8 @@ def figures(p):
         "noise_1mhz_nv": noise_density(p) * 1e9,
         "noise_band_uv": integrated_noise(p) * 1e6,
     }
+    if p.noise_output is not None:
+        result["noise_sampled_out_uv"] = sampled_noise(p) * 1e6
     if len(p.offset_mv) >= 2:
         result["offset_3sigma_out_mv"] = offset(p)["three_sigma_out"] * 1e3
     return result

@@ -132,11 +132,11 @@ def parameters(corner, label):
     slew_rise, slew_fall = corner.printed("slew", "slew_rise", "slew_fall")
 
     corner.run("noise_spectrum")
-    noise = corner.table("noise_spectrum.txt", 1)
+    noise = corner.table("noise_spectrum.txt", 2)
 
     rs = float(corner.params.get("rsource", 50))
     return model.Parameters(label, sweep.scale, loop, a0_db, rin, rf, rs, slew_rise * 1e6, slew_fall * 1e6,
-                            noise.scale, noise.vectors[0])
+                            noise.scale, noise.vectors[0], noise_output=noise.vectors[1])
 
 
 def transistor_settling(corner):
