@@ -1,0 +1,233 @@
+Eupnea-drive datasheet
+======================
+
+Eupnea-drive is a fully differential ADC driver with a closed-loop gain of -4, built with
+the 1.8 V MOS devices of SKY130. It drives the sampling capacitors of a telemetry ADC (2 pF
+per side) and settles a 1.2 Vppd output step to 0.1% within 100 ns from 1.62 V to 1.98 V
+and -40 C to 125 C. The amplifier is a two-stage Miller design whose first stage holds its
+own common mode by replica bleed, and the output common mode follows vocm through a
+resistive detector and a five-transistor OTA.
+
+.. code-block:: text
+
+                    +------------------ Rf 16k ------------------+
+                    |                                            |
+    inp --Rin 4k----+-- vim  +---------+ vo1m +---------+ outp ---+-- 2 pF
+                             | stage1  |------| stage2  |
+    inm --Rin 4k----+-- vip  | MC1 MC2 |------| Cc, Rz  | outm ---+-- 2 pF
+                    |        +---------+ vo1p +---------+         |
+                    +------------------ Rf 16k ------------------+
+                            vbn vbp                 ^ vcmfb
+    ibias --[ bias ]                                |
+                          [ cmfb: RCM, CCM, 5T OTA ]+ <- outp, outm, vocm
+
+The IP is the subcircuit eupnea_drive. It contains the drawn core ed_core (both stages and
+the output common-mode loop), the bias block ed_bias and the resistor network ed_rnet,
+which is one 4 kOhm res_high_po unit for each Rin and four in series for each Rf. The 2 pF
+loads in the diagram are the ADC's and are not part of the IP.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 30 44
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - vdd
+     - supply
+     - 1.62 V to 1.98 V
+     - First stage, common-mode loop and bias
+   * - vddo
+     - supply
+     - equal to vdd
+     - Output stage only. It must be tied to vdd outside the IP, and its current is the
+       output-stage current (M11 and M13).
+   * - vss
+     - ground
+     - 0 V
+     - Sources, substrate and the bodies of the poly resistors
+   * - inp, inm
+     - input
+     - common mode 0.85 V to 0.95 V, 0.3 Vppd differential
+     - Signal, through the 4 kOhm input resistors, from a source of 50 Ohm per side
+   * - outp, outm
+     - output
+     - vocm +- 0.3 V each (1.2 Vppd differential)
+     - To the ADC's sampling capacitors, 2 pF per side
+   * - vocm
+     - input
+     - 0.9 V
+     - Output common-mode reference, a gate of the OTA's input pair
+   * - ibias
+     - input
+     - 20 uA into the pin
+     - Bias current, sunk into an NMOS diode to vss
+
+The gain is inverting from inp to outp. With the 50 Ohm source the differential gain is
+-Rf/(Rin + 50 Ohm), or -3.95, before the loop-gain error.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply, vdd and vddo
+     - 1.62 V to 1.98 V
+   * - Temperature
+     - -40 C to 125 C
+   * - Bias current into ibias
+     - 20 uA
+   * - vocm
+     - 0.9 V
+   * - Source common mode
+     - 0.85 V to 0.95 V
+   * - Source resistance
+     - 50 Ohm per side
+   * - Load
+     - 2 pF per side
+
+Every figure below was simulated under these conditions. The testbenches drive the
+inputs with 1 ns edges.
+
+Performance
+-----------
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin run
+   :end-before: .. end run
+
+The table holds every row of the sign-off configuration of the whole circuit: the rows of
+the specification, its stretch rows and the project's own rows. Min and Max are taken over
+every value of the row, at every corner and at each source common mode, temperature or
+mismatch sample that the row runs. Typical is the tt corner, averaged over the source
+common modes or samples that the row runs there. A row that runs at other corners only has
+no typical figure.
+
+The Source column says what was simulated:
+
+- extracted core: the drawn ed_core with its extracted wiring capacitance, inside the
+  schematic ed_bias and ed_rnet. Every testbench around eupnea_drive sees it.
+- schematic: the core composed from its xschem leaves with their estimated wire loads.
+  cm1, cm2, headroom and stage_ac are built this way, because they probe nodes inside
+  the core.
+- model: the Python model of the amplifier, with its parameters from block simulations of
+  the extracted core at the same corner.
+
+Note that signoff itself labels every row "met on the schematic", because ed_bias and
+ed_rnet are not drawn.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin performance
+   :end-before: .. end performance
+
+Each row measures the following.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin conditions
+   :end-before: .. end conditions
+
+Error budget
+------------
+
+The budget gives the four errors that an ADC behind the driver sees, each at the corner
+where it is worst, and each also as a voltage at the output for the full 1.2 V step. The
+gain error, noise and settling error come from the model (python/eupnea/model.py) with the
+parameters that the model bench measured at each corner. The offset comes from the
+fixed-seed mismatch samples of the idle testbench on the extracted core, turned into a
+3 sigma output offset by the model.
+
+- Gain error is the closed-loop gain against -4, split into its causes. The finite loop
+  gain uses the loaded open-loop gain of the aol testbench. The resistor ratio is the drawn
+  ratio of Rf to Rin at the corner, with no mismatch. The source term is the 50 Ohm source,
+  which adds to Rin and so lowers the gain by about 1.2% at nominal resistance, by design.
+- Offset is 3 sigma of the amplifier's input offset, over the feedback factor at the
+  output, and over the closed-loop gain at the input pins.
+- Noise is the input-referred spectrum with the resistors and the source, integrated over
+  the ADC band.
+- Settling error is what is left of the step 100 ns after the edge, as a fraction of the
+  step, from the model's step response. The transistor figure of the same corner comes
+  from the step that the model bench runs on the extracted core.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin budget
+   :end-before: .. end budget
+
+The gain error and the offset are static and can be calibrated by the ADC. The noise and
+the settling error cannot.
+
+Curves
+------
+
+The step response is easiest to read as the error against the settled value, on a log
+scale. A ring shows as a sharp dip where the output crosses its final value, followed by a
+second hump. The step is settled once the curve stays below the 0.1% line.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin step-plot
+   :end-before: .. end step-plot
+
+The loop gain is measured by Tian's method at both outputs, with the probe between the
+core and the feedback network, so the input pole and the load are in the loop.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin loop-plot
+   :end-before: .. end loop-plot
+
+The input-referred noise is flat across most of the ADC band. Flicker noise lifts it at the
+low end, and above the closed-loop bandwidth the input-referred figure climbs because the
+gain falls away.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin noise-plot
+   :end-before: .. end noise-plot
+
+Model against transistors
+-------------------------
+
+The model's linear part uses the measured loop gain T(jw), and its slewing uses the
+measured slew rates, so the 0.1% settling time comes out of one loop. The specification
+wants it within 15% of the extracted transistors. The table gives both settling times at
+every corner. The transistor figure comes from the step that the model bench runs on the
+extracted core, and err_pct is computed again from both and must match what the model
+bench printed. The last column is the err_pct that signoff judged, where the run holds the
+model row.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin agreement
+   :end-before: .. end agreement
+
+Layout
+------
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin area
+   :end-before: .. end area
+
+.. figure:: ed_core_layout.png
+
+   The drawn core ed_core, from the GDS that ``make layout`` writes (``make picture``).
+
+The pair and its cascodes are common-centroid rows with dummies at both ends. MC1, MC2,
+M11 and M13 share two mirrored rows (M13 M11 M11 M13, MC1 MC2, M13 M11 M11 M13, with the
+bleed devices swapped in the second), so the 1:4 replica ratio and the bleed pair sit on the
+axis. The Miller RC, the detector and the degeneration resistors are mirrored about the
+same axis.
+
+Regenerating the tables
+-----------------------
+
+The tables, the run statement and the curves are written into datasheet_tables.rst and
+plots/ by ``make datasheet``, which runs scripts/datasheet.py on a finished sign-off run of
+both configurations (build/signoff/eupnea and build/signoff/ed_core). The script checks
+that the committed inputs of both runs match the commit it names (HEAD, or
+``make datasheet COMMIT=...``), that its own offset sigma and err_pct match the figures
+that signoff judged, and it stops with an error on a missing or garbled report, values
+file or run folder.

@@ -1,0 +1,786 @@
+#!/usr/bin/env python3
+"""Tables and plots of doc/datasheet.rst from a finished sign-off run and the model."""
+
+import argparse
+import csv
+import hashlib
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from pages import ROOT, list_table, load, paragraph
+
+from eupnea import model
+from eupnea.settling import settling, window_mean
+from eupnea.tian import loop_gain, margins
+from eupnea.wrdata import DataError, read_wrdata
+
+CONFIG = "signoff/eupnea.toml"
+CORE_CONFIG = "signoff/ed_core.toml"
+RUN = ROOT / "build" / "signoff" / "eupnea"
+CORE_RUN = ROOT / "build" / "signoff" / "ed_core"
+TABLES = ROOT / "doc" / "datasheet_tables.rst"
+PLOTS = ROOT / "doc" / "plots"
+COMMAND = "make datasheet"
+
+EDGES = (100e-9, 400e-9)
+FINAL = 20e-9
+RESIDUE_AFTER = 100e-9
+NOMINAL_GAIN = -4.0
+FULL_SCALE = model.STEP
+WIDEBAND = 1e9
+PLOT_BYTES = 80_000
+
+REPORT_KEYS = {"version": str, "verdict": str, "not_run": list, "figures": dict, "checks": dict, "inputs": dict}
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+FIGURE_LINE = r"^\s*{name}\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$"
+
+
+# readers
+
+def read_text(path, what):
+    path = Path(path)
+    try:
+        return path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise DataError(f"{path}: no such {what}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DataError(f"{path}: cannot read the {what}: {error}") from None
+
+
+def read_report(path):
+    """signoff's report.json, with the keys that the datasheet reads."""
+    text = read_text(path, "report")
+    try:
+        report = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise DataError(f"{path}: report is not JSON: {error.msg} at line {error.lineno}") from None
+    if not isinstance(report, dict):
+        raise DataError(f"{path}: report is not a JSON object")
+    for key, kind in REPORT_KEYS.items():
+        if key not in report:
+            raise DataError(f"{path}: report has no {key}")
+        if not isinstance(report[key], kind):
+            raise DataError(f"{path}: {key} of the report is not a {kind.__name__}")
+    return report
+
+
+@dataclass
+class Value:
+    row: str
+    where: str
+    value: float
+    unit: str
+
+    @property
+    def corner(self):
+        return re.split(r"[ ,]", self.where, maxsplit=1)[0]
+
+    @property
+    def folder(self):
+        """The run folder that signoff names after WHERE (tt vicm=0.85 runs in tt_vicm_0.85)."""
+        return re.sub(r"[ =]", "_", self.where)
+
+
+def read_values(path):
+    """spec/values.csv: one figure of one row at one place of the run per line."""
+    lines = read_text(path, "values file").splitlines()
+    if not lines:
+        raise DataError(f"{path}: values file is empty")
+    found = []
+    for number, fields in enumerate(csv.reader(lines), 1):
+        if number == 1:
+            if fields != VALUES_HEADER:
+                raise DataError(f"{path}: line 1: expected the header {','.join(VALUES_HEADER)}")
+            continue
+        if len(fields) != len(VALUES_HEADER):
+            raise DataError(f"{path}: line {number}: {len(fields)} fields, expected {len(VALUES_HEADER)}")
+        row, where, text, unit, _ = fields
+        if not row or not where:
+            raise DataError(f"{path}: line {number}: no row or no place")
+        try:
+            value = float(text)
+        except ValueError:
+            raise DataError(f"{path}: line {number}: value {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DataError(f"{path}: line {number}: value {text} is not finite")
+        found.append(Value(row, where, value, unit))
+    if not found:
+        raise DataError(f"{path}: values file holds no figures")
+    return found
+
+
+def read_statuses(path):
+    """The Row and Status columns of spec/table.md, by the row's description."""
+    lines = [line.strip() for line in read_text(path, "table").splitlines() if line.strip().startswith("|")]
+    if len(lines) < 2:
+        raise DataError(f"{path}: no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if "Row" not in header or "Status" not in header:
+        raise DataError(f"{path}: the table has no Row or no Status column")
+    statuses = {}
+    for number, line in enumerate(lines[2:], 3):
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise DataError(f"{path}: table line {number}: {len(cells)} cells, expected {len(header)}")
+        statuses[cells[header.index("Row")]] = cells[header.index("Status")]
+    return statuses
+
+
+def read_printed(path, name):
+    """The one value that a run printed as NAME = VALUE in its log."""
+    pattern = re.compile(FIGURE_LINE.format(name=re.escape(name)), re.MULTILINE)
+    found = pattern.findall(read_text(path, "run log"))
+    if len(found) != 1:
+        raise DataError(f"{path}: {len(found)} values of {name}, expected one")
+    return float(found[0])
+
+
+# picking
+
+def worst(figures, larger_is_worse=True):
+    """The (key, value) pair of FIGURES with the worst value; on a tie the first one."""
+    if not figures:
+        raise DataError("no figures to pick a worst from")
+    pick = max if larger_is_worse else min
+    return pick(figures.items(), key=lambda item: item[1])
+
+
+def by_corner(values, row, larger_is_worse=True):
+    """Each corner's worst value of ROW and the place it came from."""
+    found = {}
+    for value in values:
+        if value.row != row:
+            continue
+        held = found.get(value.corner)
+        if held is None or (value.value > held.value if larger_is_worse else value.value < held.value):
+            found[value.corner] = value
+    if not found:
+        raise DataError(f"the run has no values of the row {row}")
+    return found
+
+
+# run and sources
+
+def commit_of(name):
+    result = subprocess.run(["git", "rev-parse", "--short", f"{name}^{{commit}}"], cwd=ROOT,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise DataError(f"{name} is not a commit of this clone")
+    return result.stdout.strip()
+
+
+def check_inputs(report, commit, label):
+    """Each committed input of the run must equal its copy in COMMIT."""
+    checked = 0
+    for path, digest in sorted(report["inputs"].items()):
+        name = os.path.normpath(path)
+        if name.startswith("build" + os.sep):
+            continue
+        checked += 1
+        result = subprocess.run(["git", "show", f"{commit}:{name}"], cwd=ROOT, capture_output=True)
+        if result.returncode != 0:
+            raise DataError(f"{label}: input {name} is not in commit {commit}")
+        if hashlib.sha256(result.stdout).hexdigest() != digest:
+            raise DataError(f"{label}: input {name} differs from commit {commit}; "
+                            f"name the commit that was run (make datasheet COMMIT=...)")
+    if not checked:
+        raise DataError(f"{label}: the report lists no committed inputs, so its commit cannot be checked")
+
+
+def sources(config):
+    """What each bench simulates: the model, the schematic leaves or the extracted core."""
+    drawn = any("layout" in cell for cell in config.get("cell", []) if cell.get("name") == "ed_core")
+    found = {}
+    for bench in config.get("bench", []):
+        if "command" in bench:
+            found[bench["name"]] = "model and extracted core" if drawn else "model and schematic"
+            continue
+        deck = read_text(ROOT / bench["deck"], "deck")
+        if re.search(r"^\s*\.include\s+leaves\.spice\s*$", deck, re.IGNORECASE | re.MULTILINE) or not drawn:
+            found[bench["name"]] = "schematic"
+        else:
+            found[bench["name"]] = "extracted core"
+    return found
+
+
+# performance table
+
+def number(value, digits=4):
+    if value == 0:
+        return "0"
+    text = f"{value:.{digits}g}"
+    return text.replace("e-0", "e-").replace("e+0", "e")
+
+
+def frequency_text(value):
+    for scale, unit in ((1e9, "GHz"), (1e6, "MHz"), (1e3, "kHz")):
+        if value >= scale:
+            return f"{value / scale:g} {unit}"
+    return f"{value:g} Hz"
+
+
+def small_voltage(volts):
+    if abs(volts) >= 1e-3:
+        return f"{volts * 1e3:.3g} mV"
+    return f"{volts * 1e6:.3g} uV"
+
+
+def limit_text(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return f"{number(low)} to {number(high)}"
+    if high is not None:
+        return f"{number(high)} or less"
+    return f"{number(low)} or more"
+
+
+def status_text(status):
+    if status.startswith("met"):
+        return "met"
+    return status.replace(" (stretch)", "")
+
+
+@dataclass
+class Row:
+    name: str
+    about: str
+    limit: str
+    unit: str
+    source: str
+    status: str
+    kind: str
+    least: float = None
+    typical: float = None
+    greatest: float = None
+    count: int = 0
+
+
+def performance(config, locked, values, statuses):
+    benches = sources(config)
+    rows = []
+    for spec in config["spec"]:
+        name, about = spec["name"], spec.get("about", spec["name"])
+        if about not in statuses:
+            raise DataError(f"row {name} is not in the run's table")
+        bench = spec["figure"].split(".")[0]
+        if spec["figure"].endswith(".area_um2"):
+            source = "extracted layout"
+        elif bench in benches:
+            source = benches[bench]
+        else:
+            raise DataError(f"row {name}: no bench {bench} in {CONFIG}")
+        kind = "stretch" if spec.get("stretch") else ("specification" if name in locked else "project")
+        row = Row(name, about, limit_text(spec), spec.get("unit", ""), source,
+                  status_text(statuses[about]), kind)
+        own = [value.value for value in values if value.row == name]
+        if own:
+            typical = [value.value for value in values if value.row == name and value.corner == "tt"]
+            row.least, row.greatest, row.count = min(own), max(own), len(own)
+            row.typical = float(np.mean(typical)) if typical else None
+        rows.append(row)
+    return rows
+
+
+def performance_table(rows):
+    def cell(value):
+        return "" if value is None else number(value)
+
+    body = []
+    for row in rows:
+        label = row.name if row.kind == "specification" else f"{row.name} ({row.kind})"
+        if row.count:
+            figures = [cell(row.least), cell(row.typical), cell(row.greatest)]
+        else:
+            figures = ["", "", ""]
+        body.append([label, row.limit] + figures + [row.unit, row.source, row.status])
+    return list_table(["Row", "Limit", "Min", "Typical", "Max", "Unit", "Source", "Status"], body,
+                      "18 12 9 9 9 8 17 9")
+
+
+def conditions_table(rows):
+    return list_table(["Row", "Measured"], [[row.name, row.about] for row in rows], "20 80")
+
+
+# model corners
+
+@dataclass
+class Corner:
+    name: str
+    folder: Path
+    params: model.Parameters
+    settle_ns: float = None
+    residue: float = None
+    transistor_settle_ns: float = None
+    transistor_residue: float = None
+    err_pct: float = None
+
+
+def residue(time, output, edges, after=RESIDUE_AFTER, final=FINAL):
+    """Largest |error| AFTER each edge, as a fraction of that edge's settled step."""
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    boundaries = list(edges[1:]) + [time[-1]]
+    worst_error = 0.0
+    for start, end in zip(edges, boundaries):
+        if start + after >= end - final:
+            raise DataError(f"{after * 1e9:g} ns after the edge at {start * 1e9:g} ns falls in the final window")
+        before = window_mean(time, output, start - final, start)
+        settled = window_mean(time, output, end - final, end)
+        step = settled - before
+        if step == 0:
+            raise DataError(f"output does not step at the edge at {start * 1e9:g} ns")
+        error = abs(float(np.interp(start + after, time, output)) - settled) / abs(step)
+        worst_error = max(worst_error, error)
+    return worst_error
+
+
+def read_step(path):
+    table = read_wrdata(path, 2)
+    return table.scale, table.vectors[0], table.vectors[1]
+
+
+def model_corners(run, names):
+    """Each corner's model.json and transistor step from the model bench's folders."""
+    folder = Path(run) / "spec" / "model"
+    if not folder.is_dir():
+        raise DataError(f"{folder}: no model bench folders in the run")
+    corners = []
+    for name in names:
+        path = folder / name / "model.json"
+        params = model.Parameters.load(path)
+        if params.corner != name:
+            raise DataError(f"{path}: parameters of corner {params.corner}, expected {name}")
+        corners.append(Corner(name, folder / name, params))
+    return corners
+
+
+def evaluate(corner):
+    """The model's settling and the transistors' from the same folder."""
+    params = corner.params
+    loop = model.fitted_loop(params)
+    corner.settle_ns = model.settling_time(params, loop=loop)["settle"] * 1e9
+    start, interval = 20e-9, 300e-9
+    time, _, output = model.step_response(params, interval=interval, start=start, loop=loop)
+    corner.residue = residue(time, output, [start, start + interval])
+
+    step = corner.folder / "step.txt"
+    if step.is_file():
+        time, output, source = read_step(step)
+        measured = settling(time, output, source, list(EDGES), final=FINAL)
+        corner.transistor_settle_ns = measured["settle_ns"]
+        corner.transistor_residue = residue(time, output, EDGES)
+        corner.err_pct = 100 * abs(corner.settle_ns - measured["settle_ns"]) / measured["settle_ns"]
+
+
+def offset_samples(run):
+    """vos_mv of every mismatch sample of the idle bench, by corner."""
+    folder = Path(run) / "spec" / "idle"
+    if not folder.is_dir():
+        raise DataError(f"{folder}: no idle bench folders in the run")
+    samples = {}
+    for sample in sorted(folder.iterdir()):
+        match = re.fullmatch(r"(.+)_sample_(\d+)", sample.name)
+        if match:
+            samples.setdefault(match.group(1), []).append(read_printed(sample / "run.log", "vos_mv"))
+    if not samples:
+        raise DataError(f"{folder}: no mismatch samples")
+    return samples
+
+
+def check_offset(samples, values):
+    """Our sigma at tt must be the one that signoff judged in the offset row."""
+    judged = [value for value in values if value.row == "offset_sigma"]
+    if len(judged) != 1:
+        raise DataError(f"the run has {len(judged)} values of offset_sigma, expected one")
+    corner = judged[0].corner
+    if corner not in samples:
+        raise DataError(f"no idle samples at {corner}, where offset_sigma was judged")
+    sigma = float(np.std(samples[corner], ddof=1))
+    if not math.isclose(sigma, judged[0].value, rel_tol=1e-3):
+        raise DataError(f"sigma of the idle samples at {corner} is {sigma:.4g} mV, "
+                        f"but the run judged offset_sigma at {judged[0].value:.4g} mV")
+
+
+def check_agreement(corners, values):
+    """Our err_pct must match the model bench's log and, where the run has the model row, signoff's."""
+    judged = {value.corner: value.value for value in values if value.row == "model_settling"}
+    for corner in corners:
+        if corner.err_pct is None:
+            continue
+        printed = {"the sign-off": judged.get(corner.name)}
+        log = corner.folder / "command.log"
+        if log.is_file():
+            printed["the bench log"] = read_printed(log, "err_pct")
+        for where, value in printed.items():
+            if value is not None and abs(value - corner.err_pct) > 0.05 + 1e-3 * corner.err_pct:
+                raise DataError(f"model at {corner.name}: err_pct {corner.err_pct:.3g} here, "
+                                f"{value:.3g} in {where}")
+    return judged
+
+
+# error budget
+
+def closed_loop(params, frequency):
+    """-Rf / (Rin + Rs) T / (1 + T), with T interpolated from the loop sweep."""
+    log = np.log10(params.frequency)
+    loop = (np.interp(np.log10(frequency), log, params.loop.real)
+            + 1j * np.interp(np.log10(frequency), log, params.loop.imag))
+    return model.ideal_gain(params) * loop / (1 + loop)
+
+
+def wideband_noise(params, top=WIDEBAND):
+    """Output noise up to TOP: the input spectrum times the closed-loop gain, integrated."""
+    inside = params.noise_frequency <= top
+    frequency = params.noise_frequency[inside]
+    density = params.noise_density[inside] * np.abs(closed_loop(params, frequency))
+    power = density ** 2
+    return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
+
+
+def describe(corner):
+    parts = [corner.get("process", ""), f"{corner['vdd']:g} V", f"{corner['temp']:g} C"]
+    if "res" in corner:
+        parts.append(f"res and cap {corner['res']}")
+    return ", ".join(part for part in parts if part)
+
+
+@dataclass
+class Pick:
+    corner: str
+    value: float
+    candidates: int
+
+
+def budget(corners, samples):
+    """The worst corner of each item of the error budget, with its figure."""
+    by_name = {corner.name: corner for corner in corners}
+    picks = {}
+
+    errors = {corner.name: abs(model.gain_error(corner.params, NOMINAL_GAIN)["total"]) for corner in corners}
+    picks["gain"] = Pick(*worst(errors), len(errors))
+
+    spread = {}
+    for name, offsets in samples.items():
+        if name not in by_name:
+            raise DataError(f"idle samples at {name}, which the model bench did not run")
+        params = replace(by_name[name].params, offset_mv=offsets)
+        spread[name] = model.offset(params)["three_sigma_out"]
+    picks["offset"] = Pick(*worst(spread), len(spread))
+
+    band = {corner.name: model.integrated_noise(corner.params) for corner in corners}
+    picks["noise"] = Pick(*worst(band), len(band))
+
+    residues = {corner.name: corner.residue for corner in corners}
+    picks["settling"] = Pick(*worst(residues), len(residues))
+    return picks
+
+
+def budget_text(picks, corners, samples, values, conditions):
+    by_name = {corner.name: corner for corner in corners}
+    gain_corner = picks["gain"].corner
+    gain = model.gain_error(by_name[gain_corner].params, NOMINAL_GAIN)
+    offset = picks["offset"]
+    offset_gain = abs(model.closed_loop_gain(by_name[offset.corner].params))
+    noise = picks["noise"]
+    noise_gain = abs(model.closed_loop_gain(by_name[noise.corner].params))
+    settle = by_name[picks["settling"].corner]
+    low, high = model.ADC_BAND
+    band = f"{frequency_text(low)} to {frequency_text(high)}"
+
+    lines = [
+        ["gain error", gain_corner, f"{100 * gain['total']:.3f} %",
+         small_voltage(FULL_SCALE * abs(gain["total"]))],
+        ["offset, 3 sigma", offset.corner, f"{small_voltage(offset.value / offset_gain)} at inp, inm",
+         small_voltage(offset.value)],
+        [f"noise, {band}", noise.corner, f"{small_voltage(noise.value)} rms at the source",
+         f"{small_voltage(noise.value * noise_gain)} rms"],
+        [f"settling error {RESIDUE_AFTER * 1e9:g} ns after the edge", settle.name,
+         f"{settle.residue * 1e6:.3g} ppm of the step", small_voltage(FULL_SCALE * settle.residue)],
+    ]
+    text = list_table(["Item", "Worst corner", "Figure", "At the output, 1.2 V step"], lines, "30 16 30 24")
+    terms = {"finite loop gain": gain["loop_gain"], "resistor ratio": gain["ratio"],
+             "source resistance": gain["source"]}
+    text += list_table([f"Gain error at {gain_corner}", "Against -4"],
+                       [[name, f"{100 * value:.3f} %"] for name, value in terms.items()]
+                       + [["total", f"{100 * gain['total']:.3f} %"]], "50 50")
+
+    largest, _ = worst({name: abs(value) for name, value in terms.items()})
+    words = [f"Gain error is taken at {gain_corner} ({describe(conditions[gain_corner])}), the corner with "
+             f"the largest total of the {picks['gain'].candidates} model corners. Its largest term is the "
+             f"{largest}."]
+    if largest == "source resistance":
+        words[-1] += (" The 50 Ohm source adds to Rin, and low resistors make it a larger part of the "
+                      "input resistance.")
+    measured = [value for value in values if value.row == "function" and value.corner == gain_corner]
+    if measured:
+        farthest = max(measured, key=lambda value: abs(value.value / NOMINAL_GAIN - 1))
+        words[-1] += (f" The step testbench measures a gain of {farthest.value:.4f} there "
+                      f"({farthest.where}, extracted core), {100 * (farthest.value / NOMINAL_GAIN - 1):.3f} % "
+                      f"from -4.")
+
+    judged = [value for value in values if value.row == "offset_sigma"]
+    words.append(f"Offset is taken at {offset.corner} ({describe(conditions[offset.corner])}), the corner "
+                 f"with the largest spread of the {offset.candidates} corners where the run draws mismatch "
+                 f"samples ({len(samples[offset.corner])} fixed-seed samples of the idle testbench each). "
+                 f"The offset_sigma row judges the samples at {judged[0].corner}, and the other corners' "
+                 f"samples are those of the iq_output row, which runs the same testbench. The figure at "
+                 f"the output is 3 sigma of the input offset over the feedback factor, and at inp, inm it "
+                 f"is that over the closed-loop gain.")
+    words.append(f"Noise is taken at {noise.corner} ({describe(conditions[noise.corner])}), the corner with "
+                 f"the most noise in the band. The band runs from {frequency_text(low)}, where the noise "
+                 f"sweep begins, to {frequency_text(high)}, the Nyquist frequency of the ADC's 5 MS/s "
+                 f"conversion. The output figure is the source figure times the closed-loop gain "
+                 f"({noise_gain:.3f}).")
+    words.append(f"The ADC samples the driver's noise over the whole closed-loop bandwidth, and the part "
+                 f"above the band folds into it. An estimate of that total at {noise.corner}, the input "
+                 f"spectrum times the model's closed-loop gain up to {frequency_text(WIDEBAND)}, is "
+                 f"{small_voltage(wideband_noise(by_name[noise.corner].params))} rms at the output.")
+
+    slowest, _ = worst({name: value.value for name, value in by_corner(values, "settling").items()})
+    words.append(f"The settling error is taken at {settle.name} ({describe(conditions[settle.name])}), where "
+                 f"the model's step leaves the largest error {RESIDUE_AFTER * 1e9:g} ns after an edge. "
+                 f"The model settles to 0.1% there in {settle.settle_ns:.1f} ns.")
+    if slowest == settle.name:
+        words[-1] += " It is also the corner where the step testbench settles slowest."
+    if settle.transistor_residue is not None:
+        words[-1] += (f" The transistor step of the same model bench folder (extracted core) leaves "
+                      f"{settle.transistor_residue * 1e6:.3g} ppm.")
+    else:
+        words[-1] += " The model bench folder of that corner holds no transistor step."
+    for paragraph_words in words:
+        text += paragraph(paragraph_words)
+    return text
+
+
+# agreement
+
+def agreement_table(corners, judged):
+    body = []
+    for corner in corners:
+        if corner.transistor_settle_ns is None:
+            transistor, err = "no step.txt", ""
+        else:
+            transistor, err = f"{corner.transistor_settle_ns:.1f}", f"{corner.err_pct:.1f}"
+        signed = f"{judged[corner.name]:.1f}" if corner.name in judged else "not in this run"
+        body.append([corner.name, f"{corner.settle_ns:.1f}", transistor, err, signed])
+    return list_table(["Corner", "Model (ns)", "Transistors (ns)", "err_pct", "err_pct, sign-off"], body,
+                      "24 18 20 16 22")
+
+
+# plots
+
+def plot_corners(values):
+    """tt, fast and the slowest-settling corner (slow in its place if that is tt or fast)."""
+    settle = {name: value.value for name, value in by_corner(values, "settling").items()}
+    slowest, _ = worst(settle)
+    picked = ["tt", "fast", slowest] if slowest not in ("tt", "fast") else ["tt", "slow", "fast"]
+    missing = [name for name in picked if name not in settle]
+    if missing:
+        raise DataError(f"the settling row has no value at {missing[0]}")
+    return picked
+
+
+def figure(size=(6.4, 3.4)):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    return pyplot, pyplot.figure(figsize=size, dpi=100)
+
+
+def save(pyplot, canvas, name, description):
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    path = PLOTS / name
+    canvas.tight_layout()
+    canvas.savefig(path, metadata={"Software": "scripts/datasheet.py", "Description": description})
+    pyplot.close(canvas)
+    if path.stat().st_size > PLOT_BYTES:
+        raise DataError(f"{path}: {path.stat().st_size // 1000} kB, too large for the datasheet")
+    return path
+
+
+def plot_step(run, picked, values, label):
+    settle = by_corner(values, "settling")
+    pyplot, canvas = figure((6.4, 3.2))
+    axes = [canvas.add_subplot(1, 2, index) for index in (1, 2)]
+    for name in picked:
+        place = settle[name]
+        time, output, _ = read_step(Path(run) / "spec" / "step" / place.folder / "step.txt")
+        boundaries = list(EDGES[1:]) + [time[-1]]
+        for axis, start, end, edge in zip(axes, EDGES, boundaries, ("rising", "falling")):
+            before = window_mean(time, output, start - FINAL, start)
+            settled = window_mean(time, output, end - FINAL, end)
+            inside = (time >= start) & (time <= end - FINAL)
+            error = np.abs(output[inside] - settled) / abs(settled - before)
+            axis.semilogy((time[inside] - start) * 1e9, np.maximum(error, 1e-7), label=place.where)
+            axis.set_title(f"{edge} edge", fontsize=9)
+    for axis in axes:
+        axis.axhline(1e-3, color="gray", linestyle="--", linewidth=0.8)
+        axis.set_xlim(0, 150)
+        axis.set_ylim(1e-6, 2)
+        axis.set_xlabel("time after the edge (ns)")
+        axis.tick_params(labelsize=8)
+        axis.grid(True, which="major", linewidth=0.3)
+    axes[0].set_ylabel("|error| / step")
+    axes[1].legend(fontsize=7)
+    return save(pyplot, canvas, "step_error.png", f"Settling error of the step testbench, extracted core, {label}")
+
+
+def plot_loop(run, picked, values, label):
+    margin = by_corner(values, "pm_differential", larger_is_worse=False)
+    pyplot, canvas = figure((6.4, 4.0))
+    magnitude, phase = canvas.add_subplot(2, 1, 1), canvas.add_subplot(2, 1, 2)
+    for name in picked:
+        place = margin[name]
+        table = read_wrdata(Path(run) / "spec" / "loop" / place.folder / "loop.txt", 4, complex_values=True)
+        loop = loop_gain(*table.vectors)
+        stability = margins(table.scale, loop)
+        text = f"{place.where}, {stability['pm_deg']:.1f} deg"
+        magnitude.semilogx(table.scale, 20 * np.log10(np.abs(loop)), label=text)
+        phase.semilogx(table.scale, np.degrees(np.unwrap(np.angle(loop))))
+    magnitude.set_ylabel("|T| (dB)")
+    magnitude.axhline(0, color="gray", linewidth=0.8)
+    magnitude.legend(fontsize=7)
+    phase.set_ylabel("phase of T (deg)")
+    phase.axhline(-180, color="gray", linewidth=0.8)
+    phase.set_xlabel("frequency (Hz)")
+    phase.set_ylim(-360, 20)
+    phase.set_yticks([-360, -270, -180, -90, 0])
+    for axis in (magnitude, phase):
+        axis.set_xlim(1e3, 1e9)
+        axis.tick_params(labelsize=8)
+        axis.grid(True, which="major", linewidth=0.3)
+    return save(pyplot, canvas, "loop_gain.png", f"Differential loop gain by Tian's method, extracted core, {label}")
+
+
+def plot_noise(corners, picked, label):
+    by_name = {corner.name: corner for corner in corners}
+    pyplot, canvas = figure((6.4, 3.2))
+    axis = canvas.add_subplot(1, 1, 1)
+    for name in picked:
+        table = read_wrdata(by_name[name].folder / "noise_spectrum.txt", 1)
+        axis.loglog(table.scale, table.vectors[0] * 1e9, label=name)
+    low, high = model.ADC_BAND
+    axis.axvspan(low, high, color="gray", alpha=0.15, label="ADC band")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/rtHz)")
+    axis.set_yticks([10, 20, 50, 100, 200], labels=["10", "20", "50", "100", "200"])
+    axis.minorticks_off()
+    axis.tick_params(labelsize=8)
+    axis.grid(True, which="major", linewidth=0.3)
+    axis.legend(fontsize=7)
+    return save(pyplot, canvas, "input_noise.png", f"Input-referred noise spectrum, extracted core, {label}")
+
+
+def image(path, caption):
+    return [f".. figure:: {path.relative_to(TABLES.parent).as_posix()}", "", *(
+        "   " + line if line else "" for line in paragraph(caption))]
+
+
+# page
+
+def section(name, lines):
+    return [f".. begin {name}", ""] + lines + [f".. end {name}", ""]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="datasheet", description=__doc__.splitlines()[0])
+    parser.add_argument("--commit", default="HEAD", help="the commit that the sign-off run was made of")
+    args = parser.parse_args(argv)
+
+    try:
+        commit = commit_of(args.commit)
+        report = read_report(RUN / "report.json")
+        core = read_report(CORE_RUN / "report.json")
+        check_inputs(report, commit, CONFIG)
+        check_inputs(core, commit, CORE_CONFIG)
+        values = read_values(RUN / "spec" / "values.csv")
+        statuses = read_statuses(RUN / "spec" / "table.md")
+
+        config = load(CONFIG)
+        locked = {spec["name"] for spec in load(config["include"]).get("spec", [])}
+        conditions = {corner["name"]: corner for corner in config["corner"]}
+        rows = performance(config, locked, values, statuses)
+
+        corners = model_corners(RUN, list(conditions))
+        for corner in corners:
+            evaluate(corner)
+        judged = check_agreement(corners, values)
+        samples = offset_samples(RUN)
+        check_offset(samples, values)
+        picks = budget(corners, samples)
+
+        figures = {}
+        for name in ("ed_core.area_um2", "ed_core.wiring_fF"):
+            if not isinstance(core["figures"].get(name), (int, float)):
+                raise DataError(f"{CORE_RUN / 'report.json'}: no figure {name}")
+            figures[name] = core["figures"][name]
+        checks = {}
+        for name in ("drc", "lvs"):
+            check = core["checks"].get(name)
+            if not isinstance(check, dict) or not check.get("items"):
+                raise DataError(f"{CORE_RUN / 'report.json'}: no {name} check")
+            checks[name] = (check["status"], "; ".join(item["text"] for item in check["items"]))
+
+        run_label = f"signoff run at commit {commit}"
+        picked = plot_corners(values)
+        step_plot = plot_step(RUN, picked, values, run_label)
+        loop_plot = plot_loop(RUN, picked, values, run_label)
+        noise_plot = plot_noise(corners, picked, run_label)
+    except DataError as error:
+        sys.stderr.write(f"datasheet: error: {error}\n")
+        return 1
+
+    in_run = bool(judged)
+    intro = (f"The figures come from ``signoff run {CONFIG}`` (signoff {report['version']}, verdict "
+             f"{report['verdict']}) and ``signoff run {CORE_CONFIG}`` (verdict {core['verdict']}), both on "
+             f"commit {commit}, whose committed inputs match the hashes in both reports.")
+    if report["not_run"]:
+        intro += f" The run lists as not run: {', '.join(map(str, report['not_run']))}."
+    if in_run:
+        intro += " The model figures come from the model bench folders of the same run."
+    else:
+        intro += (" This run has no values of the model row, so the model figures come from model "
+                  "bench folders that were placed in it afterwards and are not part of it.")
+
+    origin = "" if in_run else ", with model bench folders from another run"
+    lines = [f".. Generated by scripts/datasheet.py ({COMMAND}) from the signoff run of {CONFIG} and "
+             f"{CORE_CONFIG} at commit {commit}{origin}. Run it again rather than editing this file.", ""]
+    lines += section("run", paragraph(intro))
+    lines += section("performance", performance_table(rows))
+    lines += section("conditions", conditions_table(rows))
+    lines += section("budget", budget_text(picks, corners, samples, values, conditions))
+    drc, lvs = checks["drc"], checks["lvs"]
+    lines += section("area", paragraph(
+        f"The drawn core measures {figures['ed_core.area_um2']:.0f} um2 (ed_core.area_um2). "
+        f"DRC: {drc[0]} ({drc[1]}). LVS: {lvs[0]} ({lvs[1]}). The extraction finds "
+        f"{figures['ed_core.wiring_fF']:.0f} fF of wiring capacitance (ed_core.wiring_fF)."))
+    lines += section("agreement", agreement_table(corners, judged))
+    model_label = "the model bench folders of this run" if in_run else "model bench folders placed in this run"
+    lines += section("step-plot", image(step_plot, (
+        f"Settling error of the step testbench at {', '.join(picked)}, extracted core, {run_label}. "
+        f"Each corner is shown at the source common mode where it settles slowest. "
+        f"The dashed line is the 0.1% band.")))
+    lines += section("loop-plot", image(loop_plot, (
+        f"Differential loop gain T by Tian's method at {', '.join(picked)}, extracted core, {run_label}, "
+        f"each at the source common mode with the least phase margin.")))
+    lines += section("noise-plot", image(noise_plot, (
+        f"Input-referred noise at {', '.join(picked)}, each at its own temperature, with the resistors "
+        f"and the 50 Ohm source, extracted core, from {model_label}. The grey band is the ADC band "
+        f"of the error budget.")))
+
+    TABLES.write_text("\n".join(lines).rstrip() + "\n", encoding="utf-8")
+    print(f"datasheet: wrote {TABLES.relative_to(ROOT)}, {step_plot.name}, {loop_plot.name} and "
+          f"{noise_plot.name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
