@@ -1,0 +1,2 @@
+* Source of the divider decks
+vin in 0 1
