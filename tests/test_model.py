@@ -211,13 +211,11 @@ def test_noise_outside_the_sweep_fails():
         model.noise_density(p, 1e10)
 
 
-@pytest.mark.xfail(strict=True, reason="Parameters accepts a noise sweep out of order, and np.interp "
-                                       "then interpolates it silently")
 def test_noise_sweep_out_of_order_fails():
     data = parameters(integrator(20e6)).to_dict()
     data["noise_frequency"] = [1e3, 1e7, 1e6, 1e9]
     data["noise_density"] = [1e-8, 1e-8, 1e-9, 1e-8]
-    with pytest.raises(DataError):
+    with pytest.raises(DataError, match="noise_frequency is not positive and increasing"):
         model.integrated_noise(Parameters.from_dict(data))
 
 
@@ -271,14 +269,6 @@ def edited(name, value):
     return data
 
 
-def offset_miss(reason, raises=None):
-    return pytest.mark.xfail(strict=True, raises=raises, reason=f"Parameters.from_dict converts offset_mv "
-                                                                f"with float() and checks nothing, so {reason}")
-
-
-UNEVEN_LOOP = pytest.mark.xfail(strict=True, reason="Parameters.from_dict adds loop_real and loop_imag "
-                                                  "before it compares lengths, so numpy raises ValueError")
-
 BAD_VALUES = [
     ("a0_db", MISSING, "a0_db is missing"),
     ("noise_density", MISSING, "noise_density is missing"),
@@ -289,21 +279,21 @@ BAD_VALUES = [
     ("a0_db", True, "a0_db is not a finite number"),
     ("corner", 27, "corner is not text"),
     ("frequency", [], "frequency is not a list of numbers"),
-    ("loop_real", lambda values: values[:1] + ["x"] + values[2:], "loop_real holds something other than numbers"),
-    ("loop_imag", lambda values: values[:-1] + [float("nan")], "loop_imag is not a list of finite numbers"),
-    ("frequency", lambda values: values[:-1], "loop gain has 221 points for 220 frequencies"),
-    pytest.param("loop_imag", lambda values: values[:-1], "loop_imag", marks=UNEVEN_LOOP, id="uneven_loop"),
-    ("noise_density", lambda values: values[1:], "noise has 120 points for 121 frequencies"),
+    ("loop_real", lambda values: values[:1] + ["x"] + values[2:], "loop_real holds 'x', not a number"),
+    ("loop_imag", lambda values: values[:-1] + [float("nan")], "loop_imag holds nan, not a finite number"),
+    ("frequency", lambda values: values[:-1], "loop_real has 221 points for 220 in frequency"),
+    pytest.param("loop_imag", lambda values: values[:-1], "loop_imag has 220 points for 221 in frequency",
+                 id="uneven_loop"),
+    ("noise_density", lambda values: values[1:], "noise_density has 120 points for 121 in noise_frequency"),
     ("rin", -4000.0, "rin must be positive"),
     ("rs", 0.0, "rs must be positive"),
     ("slew_rise", -1.2e7, "slew_rise must be positive"),
     ("noise_density", lambda values: [-value for value in values], "noise density is negative"),
     ("offset_mv", "1.5", "offset_mv is not a list of numbers"),
-    pytest.param("offset_mv", ["1.5 mV", "2"], "offset_mv", id="offset_text",
-                 marks=offset_miss("text raises ValueError", ValueError)),
-    pytest.param("offset_mv", [1.0, None], "offset_mv", id="offset_null",
-                 marks=offset_miss("null raises TypeError", TypeError)),
-    pytest.param("offset_mv", [1.0, float("nan")], "offset_mv", marks=offset_miss("NaN passes"), id="offset_nan"),
+    pytest.param("offset_mv", ["1.5 mV", "2"], "offset_mv holds '1.5 mV', not a number", id="offset_text"),
+    pytest.param("offset_mv", [1.0, None], "offset_mv holds None, not a number", id="offset_null"),
+    pytest.param("offset_mv", [1.0, float("nan")], "offset_mv holds nan, not a finite number", id="offset_nan"),
+    pytest.param("offset_mv", [1.5, True], "offset_mv holds True, not a number", id="offset_bool"),
 ]
 
 
@@ -349,8 +339,8 @@ def test_command_line(tmp_path, cli):
     ("gain_trim", 0.5, "unknown parameter gain_trim"),
     ("slew_rise", float("nan"), "slew_rise is not a finite number"),
     ("slew_fall", -1.2e7, "slew_fall must be positive"),
-    ("frequency", lambda values: values[:-1], "220 frequencies"),
-    pytest.param("loop_imag", lambda values: values[:-1], "loop_imag", marks=UNEVEN_LOOP, id="uneven_loop"),
+    ("frequency", lambda values: values[:-1], "220 in frequency"),
+    pytest.param("loop_imag", lambda values: values[:-1], "loop_imag has 220 points", id="uneven_loop"),
 ])
 def test_command_line_bad_parameters(tmp_path, cli, name, value, message):
     assert_clean_failure(cli("model", write(tmp_path / "model.json", edited(name, value))), message)

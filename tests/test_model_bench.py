@@ -140,7 +140,8 @@ def test_parameters_from_the_block_decks(tmp_path):
     # with B = C = D = 0 the Tian probe returns T = A / (1 - A)
     write_table(folder / "loop.txt", frequency, loop / (1 + loop), zero, zero, zero)
     write_table(folder / "aol.txt", np.array([1.0]), np.array([-3.9 + 0j]), np.array([3.9e-3 + 0j]))
-    write_table(folder / "noise_spectrum.txt", frequency, np.full(len(frequency), 12e-9))
+    write_table(folder / "noise_spectrum.txt", frequency, np.full(len(frequency), 12e-9),
+                np.full(len(frequency), 48e-9))
 
     prints = {"rnet": {"rin": 4010.0, "rf": 16020.0}, "slew": {"slew_rise": 40.0, "slew_fall": 30.0}}
     p = model_bench.parameters(PrintedCorner(folder, prints, {"rsource": 75}), "tt")
@@ -151,4 +152,5 @@ def test_parameters_from_the_block_decks(tmp_path):
     # slew.sp prints V/us
     assert (p.slew_rise, p.slew_fall) == (pytest.approx(40e6), pytest.approx(30e6))
     assert np.allclose(p.noise_density, 12e-9)
+    assert np.allclose(p.noise_output, 48e-9)
     assert p.corner == "tt"

@@ -80,49 +80,50 @@ class Parameters:
             if kind is str and not isinstance(value, str):
                 raise DataError(f"{source}: parameter {name} is not text")
 
-        def vector(name):
-            try:
-                values = np.array(data[name], dtype=float)
-            except (TypeError, ValueError):
-                raise DataError(f"{source}: parameter {name} holds something other than numbers") from None
-            if values.ndim != 1 or not np.all(np.isfinite(values)):
-                raise DataError(f"{source}: parameter {name} is not a list of finite numbers")
-            return values
+        def vector(name, empty=False):
+            values = data[name]
+            if not isinstance(values, list) or (not values and not empty):
+                raise DataError(f"{source}: parameter {name} is not a list of numbers")
+            for value in values:
+                if isinstance(value, bool) or not isinstance(value, (int, float)):
+                    raise DataError(f"{source}: parameter {name} holds {value!r}, not a number")
+                if not math.isfinite(value):
+                    raise DataError(f"{source}: parameter {name} holds {value}, not a finite number")
+            return np.array(values, dtype=float)
 
+        def same_length(name, reference):
+            if len(data[name]) != len(data[reference]):
+                raise DataError(f"{source}: {name} has {len(data[name])} points for "
+                                f"{len(data[reference])} in {reference}")
+
+        for name in ("loop_real", "loop_imag"):
+            same_length(name, "frequency")
+        same_length("noise_density", "noise_frequency")
         frequency = vector("frequency")
         loop = vector("loop_real") + 1j * vector("loop_imag")
         noise_frequency = vector("noise_frequency")
         noise_density = vector("noise_density")
-        if len(loop) != len(frequency):
-            raise DataError(f"{source}: loop gain has {len(loop)} points for {len(frequency)} frequencies")
-        if len(noise_density) != len(noise_frequency):
-            raise DataError(f"{source}: noise has {len(noise_density)} points "
-                            f"for {len(noise_frequency)} frequencies")
+        for name, values in (("frequency", frequency), ("noise_frequency", noise_frequency)):
+            if values[0] <= 0 or np.any(np.diff(values) <= 0):
+                raise DataError(f"{source}: {name} is not positive and increasing")
         for name in ("rin", "rf", "rs", "slew_rise", "slew_fall"):
             if data[name] <= 0:
                 raise DataError(f"{source}: parameter {name} must be positive")
         if np.any(noise_density < 0):
             raise DataError(f"{source}: noise density is negative")
 
-        offset = data.get("offset_mv", [])
-        if not isinstance(offset, list):
-            raise DataError(f"{source}: parameter offset_mv is not a list of numbers")
-        try:
-            offset = [float(value) for value in offset]
-        except (TypeError, ValueError):
-            raise DataError(f"{source}: parameter offset_mv holds something other than numbers") from None
+        offset = list(vector("offset_mv", empty=True)) if "offset_mv" in data else []
 
         noise_output = None
         if "noise_output" in data:
-            if not isinstance(data["noise_output"], list):
-                raise DataError(f"{source}: parameter noise_output is not a list of numbers")
+            same_length("noise_output", "noise_frequency")
             noise_output = vector("noise_output")
-            if len(noise_output) != len(noise_frequency) or np.any(noise_output < 0):
-                raise DataError(f"{source}: noise_output does not match noise_frequency, or is negative")
+            if np.any(noise_output < 0):
+                raise DataError(f"{source}: output noise density is negative")
 
         return cls(data["corner"], frequency, loop, float(data["a0_db"]), float(data["rin"]),
                    float(data["rf"]), float(data["rs"]), float(data["slew_rise"]), float(data["slew_fall"]),
-                   noise_frequency, noise_density, offset, noise_output)
+                   noise_frequency, noise_density, [float(value) for value in offset], noise_output)
 
     def to_dict(self):
         return {"corner": self.corner, "frequency": self.frequency.tolist(),
@@ -264,7 +265,11 @@ def step_response(p, step=STEP, edge=EDGE, interval=300e-9, start=20e-9, dt=10e-
 
 
 def settling_time(p, step=STEP, edge=EDGE, loop=None):
-    """0.1% settling of both output edges, in seconds, by the extractor the transistors use."""
+    """0.1% settling of both output edges, in seconds, by the extractor the transistors use.
+
+    settle_rise is the differential output rising. Note that the step bench names
+    its edges by the input, which the amplifier inverts.
+    """
     start, interval = 20e-9, 300e-9
     time, target, output = step_response(p, step, edge, interval, start, loop=loop)
     figures = settling(time, output, target, [start, start + interval], band=TOLERANCE, final=20e-9)
@@ -280,8 +285,8 @@ def figures(p):
     stability = loop_margins(p)
     result = {
         "settle_ns": settle["settle"] * 1e9,
-        "settle_rise_ns": settle["settle_rise"] * 1e9,
-        "settle_fall_ns": settle["settle_fall"] * 1e9,
+        "settle_out_rise_ns": settle["settle_rise"] * 1e9,
+        "settle_out_fall_ns": settle["settle_fall"] * 1e9,
         "gain": closed_loop_gain(p),
         "gain_error_pct": 100 * gain_error(p)["total"],
         "pm_deg": stability["pm_deg"],

@@ -155,6 +155,8 @@ def compare(corner, label):
 
     figures = {f"model_{key}": value for key, value in predicted.items()}
     figures["transistor_settle_ns"] = measured["settle_ns"]
+    figures["transistor_settle_out_rise_ns"] = measured["settle_fall_ns"]
+    figures["transistor_settle_out_fall_ns"] = measured["settle_rise_ns"]
     figures["transistor_gain"] = measured["gain"]
     figures["err_pct"] = 100 * abs(predicted["settle_ns"] - measured["settle_ns"]) / measured["settle_ns"]
     return figures
