@@ -35,7 +35,6 @@ FINAL = 20e-9
 RESIDUE_AFTER = 100e-9
 NOMINAL_GAIN = -4.0
 FULL_SCALE = model.STEP
-WIDEBAND = 1e9
 PLOT_BYTES = 80_000
 
 REPORT_KEYS = {"version": str, "verdict": str, "not_run": list, "figures": dict, "checks": dict, "inputs": dict}
@@ -428,23 +427,6 @@ def check_agreement(corners, values):
 
 # error budget
 
-def closed_loop(params, frequency):
-    """-Rf / (Rin + Rs) T / (1 + T), with T interpolated from the loop sweep."""
-    log = np.log10(params.frequency)
-    loop = (np.interp(np.log10(frequency), log, params.loop.real)
-            + 1j * np.interp(np.log10(frequency), log, params.loop.imag))
-    return model.ideal_gain(params) * loop / (1 + loop)
-
-
-def wideband_noise(params, top=WIDEBAND):
-    """Output noise up to TOP: the input spectrum times the closed-loop gain, integrated."""
-    inside = params.noise_frequency <= top
-    frequency = params.noise_frequency[inside]
-    density = params.noise_density[inside] * np.abs(closed_loop(params, frequency))
-    power = density ** 2
-    return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
-
-
 def describe(corner):
     parts = [corner.get("process", ""), f"{corner['vdd']:g} V", f"{corner['temp']:g} C"]
     if "res" in corner:
@@ -539,10 +521,11 @@ def budget_text(picks, corners, samples, values, conditions):
                  f"sweep begins, to {frequency_text(high)}, the Nyquist frequency of the ADC's 5 MS/s "
                  f"conversion. The output figure is the source figure times the closed-loop gain "
                  f"({noise_gain:.3f}).")
+    top = by_name[noise.corner].params.noise_frequency[-1]
     words.append(f"The ADC samples the driver's noise over the whole closed-loop bandwidth, and the part "
-                 f"above the band folds into it. An estimate of that total at {noise.corner}, the input "
-                 f"spectrum times the model's closed-loop gain up to {frequency_text(WIDEBAND)}, is "
-                 f"{small_voltage(wideband_noise(by_name[noise.corner].params))} rms at the output.")
+                 f"above the band folds into it. The output spectrum of the same .noise run at "
+                 f"{noise.corner}, integrated from {frequency_text(low)} to {frequency_text(top)}, is "
+                 f"{small_voltage(model.sampled_noise(by_name[noise.corner].params))} rms at the output.")
 
     slowest, _ = worst({name: value.value for name, value in by_corner(values, "settling").items()})
     words.append(f"The settling error is taken at {settle.name} ({describe(conditions[settle.name])}), where "
