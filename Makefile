@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlist test unit signoff crossings rz-sweep datasheet tools clean
+.PHONY: all netlist test unit signoff crossings rz-sweep model-sweeps datasheet tools clean
 
 all: netlist layout build/requirements.stamp
 	signoff sim signoff/eupnea.toml step --corner tt
@@ -39,13 +39,18 @@ signoff: netlist build/requirements.stamp
 crossings: netlist build/requirements.stamp
 	$(PYTHON) scripts/crossings.py
 
-# outside CI: loop and step with Rz1 and Rz2 at 80% and 120%, written to doc/rz_sweep.rst
+# outside CI: loop, step and the model bench with Rz1 and Rz2 at 80% and 120%, written to doc/rz_sweep.rst
 rz-sweep: tools build/requirements.stamp
 	$(PYTHON) scripts/rz_sweep.py
 
 # tables and plots of doc/datasheet.rst from a finished signoff run of both configurations
 datasheet: build/requirements.stamp
 	PYTHONPATH=python $(PYTHON) scripts/datasheet.py $(if $(COMMIT),--commit $(COMMIT))
+
+# outside CI: the model bench over load and source resistance, and the model over step size,
+# written to doc/model_sweeps.rst and doc/plots/
+model-sweeps: netlist layout build/requirements.stamp
+	PYTHONPATH=python $(PYTHON) scripts/model_sweeps.py
 
 build/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

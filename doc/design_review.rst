@@ -73,16 +73,17 @@ A case whose cover is not built yet is on the pending list.
      - M11, M13 and MC at L 0.75 um and moderate gm/Id. The remaining 9% shortfall is
        absorbed in the tail current, and the cascode under MC was not needed.
      - iq_output with 30 samples at every corner (locked), loop at every corner.
-       ``make rz-sweep`` runs loop and step outside CI with Rz1 and Rz2 at 80% and 120% at
-       every corner, and writes the Nulling resistor sweep page.
+       ``make rz-sweep`` runs loop, step and the model bench outside CI with Rz1 and Rz2 at
+       80% and 120% at every corner, and writes the Nulling resistor sweep page.
    * - R8
      - model_settling: near a ring crossing the 0.1% time of a two-pole fit moves by 15%
        or more per degree of margin.
      - serious
      - The model is to use the measured T(jw) from the end of slewing. The differential
        margin stays above 70 degrees at every corner.
-     - not built yet (model and its tests, and the model in the Rz sweep, which records
-       the transistors only).
+     - ``make rz-sweep`` records the model against the transistors at every corner with
+       Rz1 and Rz2 at 80%, 100% and 120%, and ``make model-sweeps`` records it over load,
+       source resistance and step size. The model's own unit tests are not built yet.
    * - R9
      - noise at slow: res_high_po with its temperature coefficient puts the resistors at
        16.4 nV/rtHz, about 19 in all.

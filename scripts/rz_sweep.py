@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Loop and step testbenches with the nulling resistors Rz1 and Rz2 at 80%, 100% and 120%."""
+"""Loop, step and model benches with the nulling resistors Rz1 and Rz2 at 80%, 100% and 120%."""
 
+import math
 import os
 import re
 import shutil
@@ -20,8 +21,12 @@ NETLIST = "build/netlist/ed_stage2.spice"
 RESISTORS = ("Rz1", "Rz2")
 SCALES = (80, 100, 120)
 SOURCE_CM = ("0.85", "0.95")
-FIGURES = {"loop": ("pm_deg", "ugf_mhz"), "step": ("settle_ns",)}
+FIGURES = {"loop": ("pm_deg", "ugf_mhz"), "step": ("settle_ns",),
+           "model": ("model_settle_ns", "transistor_settle_ns", "err_pct")}
 WORST = {"pm_deg": min, "ugf_mhz": min, "settle_ns": max}
+# the model bench's row names no source common mode, so it runs at the deck's 0.9 V alone
+SOURCE_POINTS = {"loop": SOURCE_CM, "step": SOURCE_CM, "model": (None,)}
+ERR_LIMIT = 15
 PARALLEL = 2
 COMMAND = "make rz-sweep"
 
@@ -166,7 +171,11 @@ def simulate(run):
     output = result.stdout + result.stderr
     run.log = SWEEP / "logs" / f"{run.scale}-{run.bench}-{run.corner}.log"
     run.log.write_text(output)
+    return read_output(run, output, result.returncode)
 
+
+def read_output(run, output, returncode):
+    """Fill RUN from what signoff printed for it."""
     # figure lines read "BENCH CORNER vicm=0.85: name=value, ...", errors "BENCH CORNER: message"
     printed, complaints = {}, []
     for line in output.splitlines():
@@ -176,6 +185,7 @@ def simulate(run):
             continue
         if "=" not in tail:
             complaints.append(tail)
+            continue
         where = dict(word.split("=", 1) for word in words[2:] if "=" in word)
         values = {}
         for item in tail.split(", "):
@@ -184,22 +194,25 @@ def simulate(run):
                 values[name] = float(value) if equals else None
             except ValueError:
                 values[name] = None
+            if values[name] is not None and not math.isfinite(values[name]):
+                values[name] = None
         printed[where.get("vicm")] = values
 
-    for vicm in SOURCE_CM:
+    points = SOURCE_POINTS[run.bench]
+    for vicm in points:
         for name in FIGURES[run.bench]:
             value = printed.get(vicm, {}).get(name)
             if value is None:
-                run.failure = f"no {name} at source common mode {vicm} V"
+                run.failure = f"no {name}" + (f" at source common mode {vicm} V" if vicm else "")
                 if complaints:
                     run.failure += f" ({complaints[0][:160]})"
                 return run
     for name in FIGURES[run.bench]:
-        run.values[name] = WORST[name](printed[vicm][name] for vicm in SOURCE_CM)
+        run.values[name] = WORST.get(name, max)(printed[vicm][name] for vicm in points)
 
     run.missed = re.findall(r"^row (\w+), missed", output, re.MULTILINE)
-    if result.returncode != 0 and not run.missed:
-        run.failure = f"signoff exited {result.returncode} without a missed row"
+    if returncode != 0 and not run.missed:
+        run.failure = f"signoff exited {returncode} without a missed row"
     return run
 
 
@@ -226,6 +239,13 @@ def record(path, corner_table, width, drawn, sized, results):
         Each figure is the worst of the two source common modes: the least phase margin, the
         lowest unity-gain frequency and the longest settling time.""")
     lines += paragraph(width=88, words=f"""
+        The model bench runs in the same copy at each corner. It makes the model's parameters
+        from the block decks (loop gain, loaded gain, Rin and Rf, slew rates and noise) with
+        the changed Rz, predicts the 0.1% settling time, and runs the transistor step beside it
+        at the deck's source common mode of 0.9 V. Its transistor figure can therefore differ
+        from the step column, which is the worst of 0.85 V and 0.95 V. err_pct is the model
+        against its own transistor run, and the sign-off row holds it to {ERR_LIMIT}%.""")
+    lines += paragraph(width=88, words=f"""
         The figures come from the schematic (xschem netlists with the kit's junction areas and
         estimated wire loads). Each value has its own copy of the project under build/rz-sweep/,
         in which only the length of Rz1 and Rz2 is changed and the netlists are built again.
@@ -245,18 +265,30 @@ def record(path, corner_table, width, drawn, sized, results):
 
     lines += ["Results", "-------", ""]
     lines += paragraph(width=88, words="""
-        The last column names the sign-off rows of the two testbenches that signoff reports as
-        missed in that run. A run that printed no figure shows as FAILED and is listed below.""")
+        The last column names the sign-off rows of the three benches that signoff reports as
+        missed in that run (model_settling for an err_pct over the bound). A run that printed
+        no figure shows as FAILED and is listed below.""")
+    modelled = [results[scale, corner, "model"] for corner in corner_names for scale in SCALES]
+    modelled = [run for run in modelled if not run.failure]
+    if modelled:
+        worst = max(modelled, key=lambda run: run.values["err_pct"])
+        lines += paragraph(width=88, words=f"""
+            The worst err_pct is {worst.values['err_pct']:.1f}% at {worst.corner} with Rz at
+            {worst.scale}%.""")
     rows, failures = [], []
     for corner in corner_names:
         for scale in SCALES:
-            loop, step = results[scale, corner, "loop"], results[scale, corner, "step"]
-            notes = sorted(set(loop.missed + step.missed))
-            notes += [f"{run.bench} FAILED" for run in (loop, step) if run.failure]
+            runs = [results[scale, corner, bench] for bench in FIGURES]
+            loop, step, model = runs
+            notes = sorted(set(loop.missed + step.missed + model.missed))
+            notes += [f"{run.bench} FAILED" for run in runs if run.failure]
             rows.append([corner, f"{scale}%", cell(loop, "pm_deg"), cell(loop, "ugf_mhz"),
-                         cell(step, "settle_ns"), ", ".join(notes) if notes else "none"])
-            failures += [run for run in (loop, step) if run.failure]
-    lines += list_table(["Corner", "Rz", "pm_deg", "ugf_mhz", "settle_ns", "Rows missed"], rows)
+                         cell(step, "settle_ns"), cell(model, "model_settle_ns"),
+                         cell(model, "transistor_settle_ns"), cell(model, "err_pct"),
+                         ", ".join(notes) if notes else "none"])
+            failures += [run for run in runs if run.failure]
+    lines += list_table(["Corner", "Rz", "pm_deg", "ugf_mhz", "settle_ns", "Model (ns)",
+                         "Transistors at 0.9 V (ns)", "err_pct", "Rows missed"], rows)
 
     lines += ["Failed runs", "-----------", ""]
     if failures:
@@ -264,7 +296,7 @@ def record(path, corner_table, width, drawn, sized, results):
             log = run.log.relative_to(ROOT) if run.log else "no log"
             lines.append(f"- {run.bench} at {run.corner} with Rz at {run.scale}%: {run.failure} ({log}).")
     else:
-        lines.append("Every run printed its figures at both source common modes.")
+        lines.append("Every run printed its figures.")
     path.write_text("\n".join(lines).rstrip("\n") + "\n")
     return failures
 

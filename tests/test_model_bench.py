@@ -154,3 +154,53 @@ def test_parameters_from_the_block_decks(tmp_path):
     assert np.allclose(p.noise_density, 12e-9)
     assert np.allclose(p.noise_output, 48e-9)
     assert p.corner == "tt"
+
+
+RSOURCE_HEADER = """\
+* tt rsource=1000
+.param MC_MM_SWITCH=0
+.include /kit/models.spice
+.temp 27
+.param vdd=1.8
+.param rsource=1000
+"""
+
+
+def header_corner(tmp_path, header, params=None):
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "netlist.spice").write_text("* cells\n")
+    return Corner(tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "run", params)
+
+
+# source resistance of the run, from the header
+
+def test_value_comes_from_the_header(tmp_path):
+    assert header_corner(tmp_path, RSOURCE_HEADER).value("rsource", 50) == 1000
+
+
+def test_last_header_line_wins(tmp_path):
+    assert header_corner(tmp_path, RSOURCE_HEADER + ".param rsource=200\n").value("rsource", 50) == 200
+
+
+def test_default_without_a_header_line(tmp_path):
+    assert header_corner(tmp_path, RSOURCE_HEADER.replace("rsource", "cload")).value("rsource", 50) == 50
+
+
+def test_own_value_comes_first(tmp_path):
+    assert header_corner(tmp_path, RSOURCE_HEADER, {"rsource": "1k"}).value("rsource", 50) == 1000
+    assert header_corner(tmp_path, RSOURCE_HEADER, {"rsource": 75}).value("rsource", 50) == 75
+
+
+def test_spice_suffix_is_read(tmp_path):
+    assert header_corner(tmp_path, RSOURCE_HEADER.replace("=1000", "=0.5k")).value("rsource", 50) == 500
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(DataError, match="rsource"):
+        header_corner(tmp_path, RSOURCE_HEADER.replace("rsource=1000", "rsource=1OOO")).value("rsource", 50)
+
+
+def test_missing_header_fails(tmp_path):
+    (tmp_path / "netlist.spice").write_text("* cells\n")
+    with pytest.raises(DataError, match="no such file"):
+        Corner(tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "run")

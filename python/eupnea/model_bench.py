@@ -19,7 +19,7 @@ from eupnea import model
 from eupnea.aol import open_loop_gain
 from eupnea.settling import settling
 from eupnea.tian import loop_gain
-from eupnea.wrdata import CommandParser, DataError, fail, read_wrdata, report
+from eupnea.wrdata import CommandParser, DataError, fail, read_wrdata, report, spice_number
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
@@ -27,6 +27,7 @@ PARENT = ROOT / "spice" / "eupnea_drive.spice"
 NGSPICE_MINUTES = 20
 
 _INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+_PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 _PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 _TROUBLE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted", re.IGNORECASE)
 
@@ -82,6 +83,20 @@ class Corner:
         path.write_text("\n".join(written) + "\n", encoding="ascii")
         return path
 
+    def value(self, name, default):
+        """A .param of the run: its own, else the header's last, else DEFAULT."""
+        text = self.params.get(name)
+        if text is None:
+            text = default
+            for line in self.header.read_text(encoding="ascii").splitlines():
+                match = _PARAM.match(line)
+                if match and match.group(1).lower() == name.lower():
+                    text = match.group(2)
+        try:
+            return spice_number(str(text))
+        except ValueError as error:
+            raise DataError(f"{self.header}: .param {name}: {error}") from None
+
     def run(self, name):
         """Run one deck; return what it printed as NAME = VALUE pairs."""
         deck = self.deck(name)
@@ -134,7 +149,8 @@ def parameters(corner, label):
     corner.run("noise_spectrum")
     noise = corner.table("noise_spectrum.txt", 2)
 
-    rs = float(corner.params.get("rsource", 50))
+    # signoff's --at rsource=... reaches the decks through the header, so the model must read it there too
+    rs = corner.value("rsource", 50)
     return model.Parameters(label, sweep.scale, loop, a0_db, rin, rf, rs, slew_rise * 1e6, slew_fall * 1e6,
                             noise.scale, noise.vectors[0], noise_output=noise.vectors[1])
 

@@ -141,8 +141,8 @@ named under Results), with zero DRC errors and an LVS match.
 The project needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice, Magic and `signoff`,
 the sign-off command installed on the build machines, which runs DRC, LVS and the
 extraction of the drawn core itself. Python 3 with NumPy and pytest runs the
-extractors and the unit tests, Matplotlib draws the datasheet's curves, and the Makefile
-installs all three from PyPI.
+extractors and the unit tests, Matplotlib draws the datasheet's curves and the plots of the
+model sweeps, and the Makefile installs all three from PyPI.
 
 ```
 make            # netlist the schematics, draw the core and run the step testbench at tt
@@ -150,7 +150,8 @@ make test       # unit tests, then signoff run on every configuration in signoff
 make layout     # draw ed_core into build/layout/ed_core.gds (Magic), and the netlists LVS reads
 make picture    # redraw doc/ed_core_layout.png from the GDS (KLayout, with $PYTHON_EXE)
 make crossings  # every bench once at the crossing corners, outside CI (doc/crossings.rst)
-make rz-sweep   # loop and step with Rz1 and Rz2 at 80% and 120%, every corner, outside CI
+make rz-sweep   # loop, step and model with Rz1 and Rz2 at 80% and 120%, every corner, outside CI
+make model-sweeps  # model against transistors over load and source, and over step size (doc/model_sweeps.rst)
 make datasheet  # tables and curves of doc/datasheet.rst from a finished signoff run (COMMIT=...)
 ```
 
@@ -175,5 +176,6 @@ signoff sim signoff/eupnea.toml step --corner tt
 | python/eupnea/ | extractors for settling, phase margin (Tian's method), loaded open-loop gain and THD |
 | signoff/ | the configurations (eupnea for the whole circuit, ed_core for the drawn core), copies of the locked limits, and the pending list |
 | tests/ | unit tests, with their own decks in tests/cases/, and the planted faults in tests/faults/ |
-| scripts/ | the crossing and Rz sweeps behind `make crossings` and `make rz-sweep`, and the datasheet's generator behind `make datasheet` |
-| doc/ | the datasheet (its tables and plots/ generated), design review, the Tian probe, the crossing and Rz sweep records (generated), the layout picture, and a note for each design failure met so far |
+make rz-sweep   # loop, step and model with Rz1 and Rz2 at 80% and 120%, every corner, outside CI
+make model-sweeps  # model against transistors over load and source, and over step size (doc/model_sweeps.rst)
+make datasheet  # tables and curves of doc/datasheet.rst from a finished signoff run (COMMIT=...)
