@@ -204,3 +204,29 @@ def test_missing_header_fails(tmp_path):
     (tmp_path / "netlist.spice").write_text("* cells\n")
     with pytest.raises(DataError, match="no such file"):
         Corner(tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "run")
+
+
+# input step of the transistor bench
+
+def test_deck_default_reads_the_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "BENCHES", tmp_path)
+    (tmp_path / "step.sp").write_text("* step\n.param vdd=1.8\n.param vstep=0.305\n")
+    assert model_bench.deck_default("step", "vstep") == pytest.approx(0.305)
+    assert model_bench.deck_default("step", "vdd") == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* step\n.param vdd=1.8\n", "no .param vstep"),
+    ("* step\n.param vstep=O.3\n", ".param vstep"),
+])
+def test_deck_default_fails(tmp_path, monkeypatch, text, message):
+    monkeypatch.setattr(model_bench, "BENCHES", tmp_path)
+    (tmp_path / "step.sp").write_text(text)
+    with pytest.raises(DataError, match=message):
+        model_bench.deck_default("step", "vstep")
+
+
+def test_deck_default_without_the_deck_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "BENCHES", tmp_path)
+    with pytest.raises(DataError, match="step.sp"):
+        model_bench.deck_default("step", "vstep")

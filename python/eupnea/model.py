@@ -278,10 +278,10 @@ def settling_time(p, step=STEP, edge=EDGE, loop=None):
             "settle_fall": figures["settle_fall_ns"] * 1e-9}
 
 
-def figures(p):
-    """The model's figures at its corner, in the units of the datasheet."""
+def figures(p, step=STEP):
+    """The model's figures at its corner for an output step of STEP volts, in the units of the datasheet."""
     loop = fitted_loop(p)
-    settle = settling_time(p, loop=loop)
+    settle = settling_time(p, step=step, loop=loop)
     stability = loop_margins(p)
     result = {
         "settle_ns": settle["settle"] * 1e9,

@@ -133,6 +133,23 @@ class Corner:
         return read_wrdata(self.folder / name, count, complex_values)
 
 
+def deck_default(name, param):
+    """The value that BENCHES/NAME.sp gives PARAM in its own .param line."""
+    source = BENCHES / f"{name}.sp"
+    try:
+        lines = source.read_text(encoding="ascii").splitlines()
+    except OSError as error:
+        raise DataError(f"{source}: {error.strerror}") from None
+    for line in lines:
+        match = _PARAM.match(line)
+        if match and match.group(1).lower() == param.lower():
+            try:
+                return spice_number(match.group(2))
+            except ValueError as error:
+                raise DataError(f"{source}: .param {param}: {error}") from None
+    raise DataError(f"{source}: no .param {param}")
+
+
 def parameters(corner, label):
     """Run the block decks at CORNER and return the model's parameters."""
     corner.run("loop")
@@ -166,10 +183,14 @@ def compare(corner, label):
     params = parameters(corner, label)
     (corner.folder / "model.json").write_text(
         json.dumps(params.to_dict(), indent=1) + "\n", encoding="utf-8")
-    predicted = model.figures(params)
+    # the model takes the output step that its own gain makes of the bench's input step
+    input_step = corner.value("vstep", deck_default("step", "vstep"))
+    output_step = abs(model.closed_loop_gain(params)) * input_step
+    predicted = model.figures(params, step=output_step)
     measured = transistor_settling(corner)
 
     figures = {f"model_{key}": value for key, value in predicted.items()}
+    figures["model_step_v"] = output_step
     figures["transistor_settle_ns"] = measured["settle_ns"]
     figures["transistor_settle_out_rise_ns"] = measured["settle_fall_ns"]
     figures["transistor_settle_out_fall_ns"] = measured["settle_rise_ns"]
