@@ -303,11 +303,12 @@ def record(path, commit, day, loads, sources, at_step, steps, minutes):
         The source resistance per side (rsource) is swept at {SOURCE_CORNER} with 2 pF loads. It
         adds to Rin, so it raises the feedback factor and lowers the closed-loop gain to
         -Rf/(Rin + rsource). Note that the step bench keeps its 0.305 V source step, so the
-        transistors' output step shrinks with the gain, while the model bench runs the model at
-        1.2 Vppd. The last three figures of each row therefore also give the output step that the
-        transistors made (read from their step.txt), the model run at that step, and its error
-        against the transistors. err_pct is the bench's own, at 1.2 Vppd.""")
-    lines += list_table(["rsource (Ohm)", "Model, 1.2 Vppd (ns)", "Transistors (ns)", "err_pct",
+        transistors' output step shrinks with the gain. The model bench runs the model at the
+        output step that the model's own gain makes of that source step, and err_pct is the
+        bench's own. The next three figures of each row check that choice against the output
+        step that the transistors made (read from their step.txt), with the model run at that
+        step and its error against the transistors.""")
+    lines += list_table(["rsource (Ohm)", "Model (ns)", "Transistors (ns)", "err_pct",
                          "Output step (Vppd)", "Model at that step (ns)", "Error at that step (%)",
                          "Phase margin (deg)", "Status"], source_rows(sources, at_step))
 
