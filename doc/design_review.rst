@@ -79,11 +79,15 @@ A case whose cover is not built yet is on the pending list.
      - model_settling: near a ring crossing the 0.1% time of a two-pole fit moves by 15%
        or more per degree of margin.
      - serious
-     - The model is to use the measured T(jw) from the end of slewing. The differential
-       margin stays above 70 degrees at every corner.
-     - ``make rz-sweep`` records the model against the transistors at every corner with
-       Rz1 and Rz2 at 80%, 100% and 120%, and ``make model-sweeps`` records it over load,
-       source resistance and step size. The model's own unit tests are not built yet.
+     - The model drives the whole measured T(jw), fitted as a sum of poles, through the
+       pair's tanh law, so the linear tail starts from the state that slewing leaves. The
+       plan's 70 degree target was not held everywhere (66.0 degrees at fs_cold in the
+       last CI run), so the ring-crossing cases are covered by the model's own accuracy.
+     - model_settling at every corner (locked, 15%). tests/test_model.py runs a two-pole
+       loop half a degree either side of the margin where the first undershoot touches
+       0.1% and compares the model with the closed-form response. ``make rz-sweep``
+       records the model against the transistors at every corner with Rz1 and Rz2 at 80%,
+       100% and 120%, and ``make model-sweeps`` over load, source resistance and step size.
    * - R9
      - noise at slow: res_high_po with its temperature coefficient puts the resistors at
        16.4 nV/rtHz, about 19 in all.
