@@ -73,3 +73,15 @@ def assert_clean_failure(result, *words):
     assert len(lines) == 1, result.stderr
     for word in words:
         assert word in lines[0], lines[0]
+
+
+def rst_table_rows(text):
+    """Body rows of the first list-table in TEXT, as lists of cell texts."""
+    rows, row = [], None
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            row = [line[7:]]
+            rows.append(row)
+        elif line.startswith("     - ") and row is not None:
+            row.append(line[7:])
+    return rows[1:]

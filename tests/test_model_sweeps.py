@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, rst_table_rows
 from eupnea import model
 from eupnea.wrdata import DataError
 
@@ -173,14 +173,7 @@ def point(corner, name, value, err=5.0, failure=""):
 
 
 def table_rows(text, section):
-    rows, row = [], None
-    for line in text.split(f"\n{section}\n")[1].split("\n.. image::")[0].splitlines():
-        if line.startswith("   * - "):
-            row = [line[7:]]
-            rows.append(row)
-        elif line.startswith("     - ") and row is not None:
-            row.append(line[7:])
-    return rows[1:]
+    return rst_table_rows(text.split(f"\n{section}\n")[1].split("\n.. image::")[0])
 
 
 def page(tmp_path, loads, sources, at_step, steps):

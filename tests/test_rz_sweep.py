@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import rst_table_rows
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 spec = importlib.util.spec_from_file_location("rz_sweep", ROOT / "scripts" / "rz_sweep.py")
@@ -63,14 +65,7 @@ def results(failed=(), missed=()):
 
 
 def table_rows(text):
-    rows, row = [], None
-    for line in text.split("Results")[1].splitlines():
-        if line.startswith("   * - "):
-            row = [line[7:]]
-            rows.append(row)
-        elif line.startswith("     - ") and row is not None:
-            row.append(line[7:])
-    return rows[1:]
+    return rst_table_rows(text.split("Results")[1])
 
 
 def test_every_run_has_a_row(tmp_path):

@@ -55,12 +55,7 @@ class Corner:
 
     def deck(self, name):
         """BENCHES/NAME.sp with the corner's models and cells, written to the run folder."""
-        source = BENCHES / f"{name}.sp"
-        try:
-            lines = source.read_text(encoding="ascii").splitlines()
-        except OSError as error:
-            raise DataError(f"{source}: {error.strerror}") from None
-
+        lines = bench_lines(name)
         header = self.header.read_text(encoding="ascii").splitlines()
         written = []
         for line in lines:
@@ -133,21 +128,24 @@ class Corner:
         return read_wrdata(self.folder / name, count, complex_values)
 
 
-def deck_default(name, param):
-    """The value that BENCHES/NAME.sp gives PARAM in its own .param line."""
+def bench_lines(name):
     source = BENCHES / f"{name}.sp"
     try:
-        lines = source.read_text(encoding="ascii").splitlines()
+        return source.read_text(encoding="ascii").splitlines()
     except OSError as error:
         raise DataError(f"{source}: {error.strerror}") from None
-    for line in lines:
+
+
+def deck_default(name, param):
+    """The value that BENCHES/NAME.sp gives PARAM in its own .param line."""
+    for line in bench_lines(name):
         match = _PARAM.match(line)
         if match and match.group(1).lower() == param.lower():
             try:
                 return spice_number(match.group(2))
             except ValueError as error:
-                raise DataError(f"{source}: .param {param}: {error}") from None
-    raise DataError(f"{source}: no .param {param}")
+                raise DataError(f"{BENCHES / name}.sp: .param {param}: {error}") from None
+    raise DataError(f"{BENCHES / name}.sp: no .param {param}")
 
 
 def parameters(corner, label):
