@@ -173,7 +173,7 @@ signoff sim signoff/eupnea.toml step --corner tt
 | spice/ | ed_core and eupnea_drive |
 | layout/ | the Magic script of ed_core and the KLayout script of its picture |
 | benches/ | ngspice testbenches, one per bench, and their shared fixtures |
-| python/eupnea/ | extractors for settling, phase margin (Tian's method), loaded open-loop gain and THD |
+| python/eupnea/ | extractors for settling, phase margin (Tian's method), loaded open-loop gain and THD, the behavioural model with its loop fit, and the model bench |
 | signoff/ | the configurations (eupnea for the whole circuit, ed_core for the drawn core), copies of the locked limits, and the pending list |
 | tests/ | unit tests, with their own decks in tests/cases/, and the planted faults in tests/faults/ |
 make rz-sweep   # loop, step and model with Rz1 and Rz2 at 80% and 120%, every corner, outside CI
