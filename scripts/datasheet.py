@@ -315,6 +315,7 @@ class Corner:
     name: str
     folder: Path
     params: model.Parameters
+    step_v: float
     settle_ns: float = None
     residue: float = None
     transistor_settle_ns: float = None
@@ -357,7 +358,9 @@ def model_corners(run, names):
         params = model.Parameters.load(path)
         if params.corner != name:
             raise DataError(f"{path}: parameters of corner {params.corner}, expected {name}")
-        corners.append(Corner(name, folder / name, params))
+        # the output step that the bench gave the model, from its own gain and the step deck's input step
+        step_v = read_printed(folder / name / "command.log", "model_step_v")
+        corners.append(Corner(name, folder / name, params, step_v))
     return corners
 
 
@@ -365,9 +368,10 @@ def evaluate(corner):
     """The model's settling and the transistors' from the same folder."""
     params = corner.params
     loop = model.fitted_loop(params)
-    corner.settle_ns = model.settling_time(params, loop=loop)["settle"] * 1e9
+    corner.settle_ns = model.settling_time(params, step=corner.step_v, loop=loop)["settle"] * 1e9
     start, interval = 20e-9, 300e-9
-    time, _, output = model.step_response(params, interval=interval, start=start, loop=loop)
+    time, _, output = model.step_response(params, step=corner.step_v, interval=interval, start=start,
+                                          loop=loop)
     corner.residue = residue(time, output, [start, start + interval])
 
     step = corner.folder / "step.txt"
@@ -414,10 +418,8 @@ def check_agreement(corners, values):
     for corner in corners:
         if corner.err_pct is None:
             continue
-        printed = {"the sign-off": judged.get(corner.name)}
-        log = corner.folder / "command.log"
-        if log.is_file():
-            printed["the bench log"] = read_printed(log, "err_pct")
+        printed = {"the sign-off": judged.get(corner.name),
+                   "the bench log": read_printed(corner.folder / "command.log", "err_pct")}
         for where, value in printed.items():
             if value is not None and abs(value - corner.err_pct) > 0.05 + 1e-3 * corner.err_pct:
                 raise DataError(f"model at {corner.name}: err_pct {corner.err_pct:.3g} here, "
@@ -648,8 +650,8 @@ def plot_noise(corners, picked, label):
     pyplot, canvas = figure((6.4, 3.2))
     axis = canvas.add_subplot(1, 1, 1)
     for name in picked:
-        table = read_wrdata(by_name[name].folder / "noise_spectrum.txt", 1)
-        axis.loglog(table.scale, table.vectors[0] * 1e9, label=name)
+        params = by_name[name].params
+        axis.loglog(params.noise_frequency, params.noise_density * 1e9, label=name)
     low, high = model.ADC_BAND
     axis.axvspan(low, high, color="gray", alpha=0.15, label="ADC band")
     axis.set_xlabel("frequency (Hz)")

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
+from eupnea import model
 from eupnea.wrdata import DataError
 
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -145,6 +146,17 @@ def test_run_without_model_folders_fails(tmp_path):
 def test_missing_model_corner_fails(tmp_path):
     (tmp_path / "spec" / "model" / "tt").mkdir(parents=True)
     with pytest.raises(DataError, match="no such parameter file"):
+        datasheet.model_corners(tmp_path, ["tt"])
+
+
+def test_model_corner_without_bench_log_fails(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    frequency = np.logspace(0, 10, 201)
+    params = model.Parameters("tt", frequency, 1000 / (1 + 1j * frequency / 3e4), 60.0, 4000.0, 16000.0,
+                              50.0, 1e8, 1e8, np.array([1e3, 1e9]), np.array([1e-8, 1e-8]))
+    (folder / "model.json").write_text(json.dumps(params.to_dict()))
+    with pytest.raises(DataError, match="command.log"):
         datasheet.model_corners(tmp_path, ["tt"])
 
 
