@@ -204,6 +204,26 @@ model row.
    :start-after: .. begin agreement
    :end-before: .. end agreement
 
+Load and step size
+------------------
+
+The model bench was also run away from the bench's own 2 pF load and 50 Ohm source, with
+its parameters measured again at each point (``make model-sweeps``, run at commit 629555e,
+whose full tables are in model_sweeps.rst). With the load from 1 pF to 4 pF per side the
+model stays within 15% of the extracted transistors at tt and slow. Its largest gaps, 12.8%
+and 13.8% at tt with 3 pF and 4 pF and 12.4% at slow with 4 pF, come where the step rings
+across the 0.1% band, so a small change in the ring moves the settling time by a whole
+cycle. The settling times of both, model and extracted core, against the load:
+
+.. image:: plots/model_load.png
+   :alt: settling time against load, model and transistors
+
+The model alone gives the settling time against the size of the output step, from 0.1 Vppd
+to 1.6 Vppd at tt and slow, at the bench's load and source. A larger step slews for longer:
+
+.. image:: plots/model_step_size.png
+   :alt: model settling time against step size
+
 Layout
 ------
 

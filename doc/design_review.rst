@@ -81,8 +81,9 @@ A case whose cover is not built yet is on the pending list.
      - serious
      - The model drives the whole measured T(jw), fitted as a sum of poles, through the
        pair's tanh law, so the linear tail starts from the state that slewing leaves. The
-       plan's 70 degree target was not held everywhere (66.0 degrees at fs_cold in the
-       last CI run), so the ring-crossing cases are covered by the model's own accuracy.
+       plan's 70 degree target was not held everywhere (66.0 degrees at fs_cold, extracted
+       core, in the CI run of commit 33f2881), so the model must stay accurate near a
+       ring crossing. In that run its worst gap to the transistors was 8.0% at fast_hot.
      - model_settling at every corner (locked, 15%). tests/test_model.py runs a two-pole
        loop half a degree either side of the margin where the first undershoot touches
        0.1% and compares the model with the closed-form response. ``make rz-sweep``

@@ -78,7 +78,10 @@ output slope saturates near SR. Each mode is advanced exactly over a 10 ps step.
 slewing and the linear tail come out of the same loop, the tail starts from the state
 that slewing leaves, with every mode of T charged as the transistors would charge it.
 The 0.1% settling time of the model's waveform is then taken by the extractor that the
-step bench uses (python/eupnea/settling.py), on a 1.2 Vppd step with 1 ns edges.
+step bench uses (python/eupnea/settling.py), with 1 ns edges. The model bench runs it at
+the output step that the model's own closed-loop gain makes of the step bench's 0.305 V
+source step (1.20 V at tt), so a change of gain moves the model's step as it moves the
+transistors'. The command line (``python -m eupnea.model FILE``) takes 1.2 Vppd.
 
 The tanh law is that of a pair in weak inversion, where the linear range is 2nUT, which
 is near the lvt pair's operating point. A hard clip at the same slew rate gave 32.6 ns at

@@ -30,19 +30,21 @@ supply do, and the cascodes take up the rest of the window below vo1.
 
 ## Results
 
-The figures below come from the run of `bash .ci/run` in a fresh clone of commit a907f61
+The figures below come from the run of `bash .ci/run` in a fresh clone of commit 33f2881
 on 2026-12-25 (`signoff run` on both configurations, whose tables are
-build/signoff/eupnea/spec/table.md and build/signoff/ed_core/spec/table.md). Each row is
-the worst case over the ten corners of the sign-off configuration (the locked tt, slow,
-fast and slow_cold, and six crossings where an earlier run had missed: sf_hot, fs_hot,
-fast_hot, fs_cold, fast_high_passives and slow_high_supply), at the source common modes
-the row names.
+build/signoff/eupnea/spec/table.md and build/signoff/ed_core/spec/table.md); both ended
+SIGNOFF PASS. Each row is the worst case over the ten corners of the sign-off
+configuration (the locked tt, slow, fast and slow_cold, and six crossings where an earlier
+run had missed: sf_hot, fs_hot, fast_hot, fs_cold, fast_high_passives and
+slow_high_supply), at the source common modes the row names.
 
 The Source column says what was simulated. "Extracted" means the drawn core with its
 extracted wiring capacitance, inside the schematic bias block and resistor network; the
-testbenches around eupnea_drive (step, loop, aol, idle, noise, startup, thd) all see it.
-"Schematic" means cm1, cm2, headroom and stage_ac, which compose the core from its xschem
-leaves, with wire-load estimates taken from the extraction.
+testbenches around eupnea_drive (step, loop, aol, idle, noise, startup, thd, model) all see
+it. "Schematic" means cm1, cm2, headroom and stage_ac, which compose the core from its
+xschem leaves, with wire-load estimates taken from the extraction. "Model" is the Python
+model of python/eupnea/model.py, with its parameters measured on the extracted core at the
+same corner.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -57,7 +59,7 @@ leaves, with wire-load estimates taken from the extraction.
 | iq_output: M11 and M13, 30 mismatch samples a corner | 480 to 720 uA | 543.1 uA | slow_cold, sample 13 | extracted | met |
 | noise: input-referred at 1 MHz, 125 C | 25 nV/rtHz or less | 20.0 nV/rtHz | sf_hot | extracted | met |
 | supply_current: tt, 1.8 V, 27 C | 1.8 mA or less | 1.03 mA | tt | extracted | met |
-| model_settling: model against transistors | 15% or less | | | | pending (no model yet) |
+| model_settling: model against transistors on 0.1% settling | 15% or less | 7.99% (model 25.2 ns, transistors 27.3 ns) | fast_hot | model and extracted | met |
 | thd (stretch): 1.2 Vppd, 100 kHz, slow | -70 dBc or better | -91.1 dBc | slow | extracted | met |
 | offset_sigma (stretch): 30 mismatch samples | 2 mV or less | 1.28 mV | tt | extracted | met |
 | headroom (project): least VDS - VDSAT in idle and the step | 50 mV or more | 65.8 mV | slow_cold, 0.85 V | schematic | met |
@@ -67,6 +69,12 @@ leaves, with wire-load estimates taken from the extraction.
 | stage1_gain (project): loaded first-stage gain, slow and fast | 48 dB or more | 49.5 dB | slow | schematic | met |
 | stage2_gain (project): loaded output-stage gain, slow and fast | 18 dB or more | 24.9 dB | slow | schematic | met |
 | ed_core settling: the same row in the drawn core's own configuration | 100 ns or less | 50.1 ns | slow, 0.95 V | extracted | met |
+
+The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum,
+the error budget at the worst corner, the area of the drawn core and the main curves, all
+generated from the same run by `make datasheet`. The model and how it was checked are
+described in doc/model.rst, and its runs away from the bench's load and source in
+doc/model_sweeps.rst.
 
 signoff labels the rows of the first table "met on the schematic", because ed_bias and
 ed_rnet are not drawn. ed_core passes DRC with zero errors, matches LVS and extracts
@@ -176,6 +184,5 @@ signoff sim signoff/eupnea.toml step --corner tt
 | python/eupnea/ | extractors for settling, phase margin (Tian's method), loaded open-loop gain and THD, the behavioural model with its loop fit, and the model bench |
 | signoff/ | the configurations (eupnea for the whole circuit, ed_core for the drawn core), copies of the locked limits, and the pending list |
 | tests/ | unit tests, with their own decks in tests/cases/, and the planted faults in tests/faults/ |
-make rz-sweep   # loop, step and model with Rz1 and Rz2 at 80% and 120%, every corner, outside CI
-make model-sweeps  # model against transistors over load and source, and over step size (doc/model_sweeps.rst)
-make datasheet  # tables and curves of doc/datasheet.rst from a finished signoff run (COMMIT=...)
+| scripts/ | the runs outside CI (crossings, Rz sweep, model sweeps) and the datasheet's generator |
+| doc/ | the datasheet, the model, the design review, the records of the runs outside CI, and the design failures in doc/failures/ |
