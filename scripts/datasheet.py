@@ -4,7 +4,6 @@
 import argparse
 import csv
 import hashlib
-import json
 import math
 import os
 import re
@@ -20,7 +19,7 @@ from pages import ROOT, list_table, load, paragraph
 from eupnea import model
 from eupnea.settling import settling, window_mean
 from eupnea.tian import loop_gain, margins
-from eupnea.wrdata import DataError, read_wrdata
+from eupnea.wrdata import DataError, read_json, read_text, read_wrdata
 
 CONFIG = "signoff/eupnea.toml"
 CORE_CONFIG = "signoff/ed_core.toml"
@@ -44,25 +43,9 @@ FIGURE_LINE = r"^\s*{name}\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$
 
 # readers
 
-def read_text(path, what):
-    path = Path(path)
-    try:
-        return path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise DataError(f"{path}: no such {what}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DataError(f"{path}: cannot read the {what}: {error}") from None
-
-
 def read_report(path):
     """signoff's report.json, with the keys that the datasheet reads."""
-    text = read_text(path, "report")
-    try:
-        report = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise DataError(f"{path}: report is not JSON: {error.msg} at line {error.lineno}") from None
-    if not isinstance(report, dict):
-        raise DataError(f"{path}: report is not a JSON object")
+    report = read_json(path, "report")
     for key, kind in REPORT_KEYS.items():
         if key not in report:
             raise DataError(f"{path}: report has no {key}")

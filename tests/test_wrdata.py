@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from conftest import run_ngspice
-from eupnea.wrdata import DataError, read_wrdata, spice_number
+from eupnea.wrdata import DataError, read_json, read_wrdata, spice_number
 
 RC = 1e3 * 1e-12
 
@@ -117,6 +117,27 @@ def test_binary_and_missing_files_fail(tmp_path):
         read_wrdata(write(tmp_path, b"\xff\xfe\x00\x01", "wb"), 1)
     with pytest.raises(DataError, match="no such file"):
         read_wrdata(tmp_path / "absent.txt", 1)
+
+
+# JSON files
+
+def test_json_object_is_read(tmp_path):
+    path = tmp_path / "figures.json"
+    path.write_text('{"gain": -3.95}')
+    assert read_json(path, "figure file") == {"gain": -3.95}
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "no such figure file"), (b"\xff\xfe{", "cannot read the figure file"),
+    ('{"gain": ', "figures.json: not JSON: .* at line 1"), ("[1, 2]", "expected an object as the figure file")])
+def test_bad_json_file_fails(tmp_path, text, words):
+    path = tmp_path / "figures.json"
+    if isinstance(text, bytes):
+        path.write_bytes(text)
+    elif text is not None:
+        path.write_text(text)
+    with pytest.raises(DataError, match=words):
+        read_json(path, "figure file")
 
 
 # SPICE numbers

@@ -7,7 +7,6 @@ law, so slewing and the linear tail come out of one loop and the tail starts
 from the state that slewing leaves behind.
 """
 
-import json
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -17,7 +16,7 @@ import numpy as np
 from eupnea import loopfit
 from eupnea.settling import settling
 from eupnea.tian import margins
-from eupnea.wrdata import CommandParser, DataError, fail, report
+from eupnea.wrdata import CommandParser, DataError, fail, read_json, report
 
 # 5 MS/s conversion: 100 ns track, 100 ns hold
 ADC_BAND = (1e3, 2.5e6)
@@ -49,18 +48,7 @@ class Parameters:
 
     @classmethod
     def load(cls, path):
-        try:
-            text = Path(path).read_text(encoding="utf-8")
-        except FileNotFoundError:
-            raise DataError(f"{path}: no such parameter file") from None
-        except (OSError, UnicodeDecodeError) as error:
-            raise DataError(f"{path}: cannot read: {error}") from None
-        try:
-            data = json.loads(text)
-        except json.JSONDecodeError as error:
-            raise DataError(f"{path}: not JSON: {error.msg} at line {error.lineno}") from None
-        if not isinstance(data, dict):
-            raise DataError(f"{path}: expected an object of parameters")
+        data = read_json(path, "parameter file")
         return cls.from_dict(data, str(path))
 
     @classmethod

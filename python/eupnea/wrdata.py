@@ -1,6 +1,7 @@
-"""Reader for ngspice wrdata files, and the command-line plumbing the extractors share."""
+"""Readers for ngspice wrdata files and JSON files, and the command-line plumbing the extractors share."""
 
 import argparse
+import json
 import math
 import re
 import sys
@@ -18,6 +19,28 @@ class DataError(Exception):
 class Table:
     scale: np.ndarray
     vectors: list
+
+
+def read_text(path, what):
+    """The text of PATH, which holds WHAT; a missing or unreadable file is a DataError."""
+    path = Path(path)
+    try:
+        return path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise DataError(f"{path}: no such {what}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DataError(f"{path}: cannot read the {what}: {error}") from None
+
+
+def read_json(path, what):
+    """The JSON object in PATH, which holds WHAT."""
+    try:
+        data = json.loads(read_text(path, what))
+    except json.JSONDecodeError as error:
+        raise DataError(f"{path}: not JSON: {error.msg} at line {error.lineno}") from None
+    if not isinstance(data, dict):
+        raise DataError(f"{path}: expected an object as the {what}")
+    return data
 
 
 # loadtxt counts rows from 0 in a conversion error and from 1 when the column count changes
