@@ -9,7 +9,6 @@ from the state that slewing leaves behind.
 
 import math
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
