@@ -10,10 +10,7 @@ import json
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
-
-import numpy as np
 
 from eupnea import model
 from eupnea.aol import open_loop_gain
