@@ -8,10 +8,10 @@
 .param vstep=0.305
 
 * core composed from its leaves as in ed_core, so that the devices keep their schematic names
-x1 vdd 0 vip vim vo1p vo1m vo1p vo1m vbn vbp ed_stage1
+x1 vdd 0 vip vim vo1p vo1m vo1p vo1m vbn vbp pdb ed_stage1
 x2 vdd vddo 0 vo1p vo1m outp outm vcmfb ed_stage2
-x3 vdd 0 outp outm vocm vbn vcmfb ed_cmfb
-xbias vdd 0 ibias vbn vbp ed_bias
+x3 vdd 0 outp outm vocm vbn vcmfb pd ed_cmfb
+xbias vdd 0 ibias vbn vbp pd pdb ed_bias
 xrnet inp inm vip vim outp outm 0 ed_rnet
 rsp sp inp 50
 rsm sm inm 50
@@ -44,6 +44,9 @@ save @m.x3.xma1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.x3.xma1.msky130_fd_pr__nfet
 save @m.x3.xma2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.x3.xma2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.x3.xma4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x3.xma4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.x3.xma5.msky130_fd_pr__nfet_01v8[vds] @m.x3.xma5.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.x3.xmh.msky130_fd_pr__pfet_01v8[vds] @m.x3.xmh.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xbias.xmsi.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xbias.xmsi.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save v(ibias) v(xbias.vbd)
 tran 0.2n 2u 0.5u
 
 * least VDS - VDSAT of each device over the run
@@ -84,9 +87,24 @@ let ma5_mv = 1e3*vecmin(@m.x3.xma5.msky130_fd_pr__nfet_01v8[vds] - @m.x3.xma5.ms
 let least[16] = ma5_mv
 let m5_mv = 1e3*vecmin(@m.x1.xm5.msky130_fd_pr__pfet_01v8[vds] - @m.x1.xm5.msky130_fd_pr__pfet_01v8[vdsat])
 let least[17] = m5_mv
+
+* power-down switches that conduct: least VDSAT - VDS, so that each stays a switch
+let mh_mv = 1e3*vecmin(@m.x3.xmh.msky130_fd_pr__pfet_01v8[vdsat] - @m.x3.xmh.msky130_fd_pr__pfet_01v8[vds])
+let msi_mv = 1e3*vecmin(@m.xbias.xmsi.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xbias.xmsi.msky130_fd_pr__nfet_01v8_lvt[vds])
+let switches = vector(2)
+let switches[0] = mh_mv
+let switches[1] = msi_mv
+
+* the ibias pin and the drop across its switch, highest over the run
+let pin_v = vecmax(v(ibias))
+let switch_drop_mv = 1e3*vecmax(v(ibias) - v(xbias.vbd))
 let margin_mv = vecmin(least)
+if vecmin(switches) < margin_mv
+  let margin_mv = vecmin(switches)
+end
 print m0_mv m1_mv m2_mv m1c_mv m2c_mv m3_mv m4_mv m5_mv mc1_mv mc2_mv
 print m11_mv m13_mv m12_mv m14_mv ma1_mv ma2_mv ma4_mv ma5_mv
+print mh_mv msi_mv pin_v switch_drop_mv
 print margin_mv
 .endc
 .end

@@ -8,8 +8,11 @@
 * supplies, bias and reference ramp together
 vdd vdd 0 pwl(0 0 1u {vdd})
 vddo vddo 0 pwl(0 0 1u {vdd})
-ibias vdd ibias pwl(0 0 1u 20u)
+iref nref 0 pwl(0 0 1u 20u)
 vocm vocm 0 pwl(0 0 1u 0.9)
+.include bias_source.spice
+vpd pdin 0 0
+rpd pdin pd 1k
 
 vsp sp 0 {vicm+0.05}
 vsm sm 0 {vicm-0.05}

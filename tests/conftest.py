@@ -18,6 +18,15 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "python"))
 
 
+def kit_models(corner="tt"):
+    """A .lib line for the PDK's models, for decks whose fixtures hold kit devices."""
+    root = os.environ.get("PDK_ROOT")
+    library = Path(root or "") / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not root or not library.is_file():
+        pytest.fail(f"no combined sky130A model library under PDK_ROOT ({root})")
+    return f".lib {library} {corner}\n"
+
+
 def run_ngspice(deck, folder):
     """Run a deck from tests/cases with FOLDER as the working folder."""
     if shutil.which("ngspice") is None:

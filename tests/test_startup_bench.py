@@ -7,15 +7,17 @@ from pathlib import Path
 
 import pytest
 
+from conftest import kit_models
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # stand-ins for the amplifier, built from ideal elements for this test only
-HEALTHY = """.subckt eupnea_drive vdd vddo vss inp inm outp outm vocm ibias
+HEALTHY = """.subckt eupnea_drive vdd vddo vss inp inm outp outm vocm ibias pd
 bp outp vss v=v(vocm)*(1 - 0.2/0.9)
 bm outm vss v=v(vocm)*(1 + 0.2/0.9)
 .ends
 """
-STUCK = """.subckt eupnea_drive vdd vddo vss inp inm outp outm vocm ibias
+STUCK = """.subckt eupnea_drive vdd vddo vss inp inm outp outm vocm ibias pd
 rp outp vdd 1k
 rm outm vdd 1k
 rpl outp vss 1meg
@@ -27,9 +29,9 @@ rml outm vss 1meg
 def run_startup(tmp_path, stand_in):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    shutil.copy(ROOT / "benches" / "startup.sp", tmp_path)
-    shutil.copy(ROOT / "benches" / "dut.spice", tmp_path)
-    (tmp_path / "cells.spice").write_text(stand_in)
+    for name in ("startup.sp", "dut.spice", "bias_source.spice"):
+        shutil.copy(ROOT / "benches" / name, tmp_path)
+    (tmp_path / "cells.spice").write_text(kit_models() + stand_in)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     figures = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout))

@@ -12,6 +12,7 @@ C {devices/iopin.sym} -400 -480 0 0 {name=p4 lab=outm}
 C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=vocm}
 C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=vbn}
 C {devices/iopin.sym} -400 -360 0 0 {name=p7 lab=vcmfb}
+C {devices/iopin.sym} -400 -320 0 0 {name=p8 lab=pd}
 T {detector, 100 kOhm each side} 0 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 20 -480 0 0 {name=RCM1 W=0.35 L=107 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -510 0 1 {name=l1 lab=outp}
@@ -28,24 +29,24 @@ C {devices/lab_pin.sym} 620 -450 0 1 {name=l8 lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -480 0 0 {name=CCM2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -510 0 1 {name=l9 lab=vcmd}
 C {devices/lab_pin.sym} 920 -450 0 1 {name=l10 lab=outm}
-T {mirror, lvt for headroom at slow_cold, L 2 for the systematic offset} 0 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -280 0 0 {name=MA3 W=20 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror, lvt for headroom at slow_cold; narrow, so that its diode sits near vcmfb and the systematic offset is centred between the supply extremes} 0 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -280 0 0 {name=MA3 W=11 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l11 lab=nd}
 C {devices/lab_pin.sym} -20 -280 0 0 {name=l12 lab=nd}
-C {devices/lab_pin.sym} 20 -310 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 20 -310 0 1 {name=l13 lab=va}
 C {devices/lab_pin.sym} 20 -280 0 1 {name=l14 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -280 0 0 {name=MA4 W=20 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -280 0 0 {name=MA4 W=11 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -250 0 1 {name=l15 lab=vcmfb}
 C {devices/lab_pin.sym} 280 -280 0 0 {name=l16 lab=nd}
-C {devices/lab_pin.sym} 320 -310 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 320 -310 0 1 {name=l17 lab=va}
 C {devices/lab_pin.sym} 320 -280 0 1 {name=l18 lab=vdd}
-T {pair, detector on the diode side, L 3 for gain} 0 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -80 0 0 {name=MA1 W=16 L=3 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {pair, detector on the diode side, L 3 and gm/Id near 11 for gain} 0 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -80 0 0 {name=MA1 W=32 L=3 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l19 lab=nd}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l20 lab=vcmd}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l21 lab=ns}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l22 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -80 0 0 {name=MA2 W=16 L=3 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -80 0 0 {name=MA2 W=32 L=3 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -110 0 1 {name=l23 lab=vcmfb}
 C {devices/lab_pin.sym} 280 -80 0 0 {name=l24 lab=vocm}
 C {devices/lab_pin.sym} 320 -50 0 1 {name=l25 lab=ns}
@@ -73,6 +74,18 @@ C {devices/lab_pin.sym} 940 -50 0 1 {name=lz2b lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -80 0 0 {name=CZC4 model=cap_mim_m3_1 W=15.75 L=15.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -110 0 1 {name=lz3a lab=nzc}
 C {devices/lab_pin.sym} 1100 -50 0 1 {name=lz3b lab=vss}
+T {header: off in power-down, because MA2 conducts backwards into a grounded vcmfb; W/L 160 for a few mV at slow_cold} 0 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -560 0 0 {name=MH W=40 L=0.25 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -530 0 1 {name=l40 lab=va}
+C {devices/lab_pin.sym} -20 -560 0 0 {name=l41 lab=pd}
+C {devices/lab_pin.sym} 20 -590 0 1 {name=l42 lab=vdd}
+C {devices/lab_pin.sym} 20 -560 0 1 {name=l43 lab=vdd}
+T {vcmfb clamp for power-down} 1300 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -280 0 0 {name=MD W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -310 0 1 {name=l44 lab=vcmfb}
+C {devices/lab_pin.sym} 1280 -280 0 0 {name=l45 lab=pd}
+C {devices/lab_pin.sym} 1320 -250 0 1 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 1320 -280 0 1 {name=l47 lab=vss}
 T {wire load estimates, from the extracted core} 600 40 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 120 0 0 {name=Cw1 m=1 value=80f}
 C {devices/lab_pin.sym} 600 90 0 0 {name=l36 lab=vcmd}

@@ -15,6 +15,7 @@ C {devices/iopin.sym} -400 -360 0 0 {name=p7 lab=vmcp}
 C {devices/iopin.sym} -400 -320 0 0 {name=p8 lab=vmcm}
 C {devices/iopin.sym} -400 -280 0 0 {name=p9 lab=vbn}
 C {devices/iopin.sym} -400 -240 0 0 {name=p10 lab=vbp}
+C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=pdb}
 T {loads, I0/2 each: 4 bias units, L 1 for ro} 0 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=M3 W=80 L=1 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -450 0 1 {name=l1 lab=vo1m}
@@ -76,6 +77,17 @@ C {devices/lab_pin.sym} 1220 -310 0 1 {name=l47 lab=vcn}
 C {devices/lab_pin.sym} 1180 -280 0 0 {name=l48 lab=vcn}
 C {devices/lab_pin.sym} 1220 -250 0 1 {name=l49 lab=tail}
 C {devices/lab_pin.sym} 1220 -280 0 1 {name=l50 lab=vss}
+T {vo1 pull-ups for power-down, small because they load vo1} 1500 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -280 0 0 {name=MU1 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -250 0 1 {name=l53 lab=vo1p}
+C {devices/lab_pin.sym} 1480 -280 0 0 {name=l54 lab=pdb}
+C {devices/lab_pin.sym} 1520 -310 0 1 {name=l55 lab=vdd}
+C {devices/lab_pin.sym} 1520 -280 0 1 {name=l56 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -280 0 0 {name=MU2 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -250 0 1 {name=l57 lab=vo1m}
+C {devices/lab_pin.sym} 1780 -280 0 0 {name=l58 lab=pdb}
+C {devices/lab_pin.sym} 1820 -310 0 1 {name=l59 lab=vdd}
+C {devices/lab_pin.sym} 1820 -280 0 1 {name=l60 lab=vdd}
 T {wire load estimates, from the extracted core} 600 -40 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 40 0 0 {name=Cw1 m=1 value=130f}
 C {devices/lab_pin.sym} 600 10 0 0 {name=l37 lab=vo1p}
