@@ -3,6 +3,8 @@
 
 .param vdd=1.8
 .param vicm=0.9
+.param rsource=50
+.csparam source_ohm={rsource}
 
 * 10 mV across each resistor, the far ends held at the common mode
 xrnet inp inm vip vim outp outm 0 ed_rnet
@@ -19,6 +21,7 @@ set num_threads=1
 op
 let rin = -0.005/i(vinp) - 0.005/i(vinm)
 let rf = -0.005/i(voutp) - 0.005/i(voutm)
-print rin rf
+let gain = -rf/(rin + source_ohm)
+print rin rf gain
 .endc
 .end
