@@ -6,7 +6,8 @@ requirements and the plan. They worked concrete cases by hand and with small nod
 models, and nothing was simulated. A second reading of the plan added S1 and S2, and a
 review of the first circuit, with its simulations in hand, added F1 to F3. The table keeps
 each failing case, how bad it was, what we did, and the bench or run that covers it now.
-A case whose cover is not built yet is on the pending list.
+The power-down mode went through a review of its own, with the built schematics in hand,
+which added P1 to P4. A case whose cover is not built yet is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +158,43 @@ A case whose cover is not built yet is on the pending list.
        numpy.loadtxt and keeps its checks of column count, scale, finite values and a
        garbled file.
      - unit tests of both modules (tests/test_tian.py, tests/test_wrdata.py).
+   * - P1
+     - Every corner with pd high: vcmfb is pulled to vss while vocm and the detector stay
+       near 0.9 V, so MA2 conducts backwards from the OTA's tail node into vcmfb and about
+       0.1 mA flows from vdd through MA3, MA1, MA2 and MA4 into the pull-down. Gating the
+       OTA's tail alone stops none of it.
+     - blocking
+     - A PMOS header MH (pfet_01v8, W 40, L 0.25, gate pd) between vdd and the sources of
+       MA3 and MA4, drawn in the core. It drops a few mV at the OTA's 40 uA.
+     - pd_current_tt and pd_current (project rows) at every corner, with vdd, vddo and the
+       ibias pin printed apart by the pd testbench. The header joins the headroom table as
+       mh_mv (VDSAT - VDS), and cm_error_idle, cm_error_step and pm_cm_output run with it.
+   * - P2
+     - Every corner with pd high: RF joins the pin to vbn, so a switch in MB1's drain alone
+       leaves the system's 20 uA flowing through RF into the vbn pull-down.
+     - serious
+     - The pin switch MSI sits between the pin and a node of its own (vbd) that carries MB1's
+       drain and gate and the end of RF.
+     - ibias_pd (project row, 0.1 uA) at every corner. The planted fault
+       bias_filter_on_pin joins RF to the pin again and must fail ibias_pd.
+   * - P3
+     - slow_cold in normal operation: the pin switch's source sits at VGS(MB1) with about
+       0.7 V of body bias, so a small regular-Vt NMOS saturates below 20 uA. An ideal bench
+       source hides it by raising the pin.
+     - serious
+     - The switch is an nfet_01v8_lvt, W 8, L 0.5, with its leakage counted in ibias_pd.
+       Regular-Vt devices of W/L 27 and 107 both saturated at slow_cold in simulation
+       (doc/failures/ibias-switch-saturation.rst).
+     - headroom (project row) with the switch as msi_mv (VDSAT - VDS, 50 mV or more) at every
+       corner, where the testbench also prints the pin voltage and the switch drop.
+       iq_output and every other row run with a compliant bias source.
+   * - P4
+     - pd and wake testbenches: an ideal 20 uA source on a pin whose switch is open forces
+       the pin to volts or fails to converge, puts 20 uA into the supply current and starts
+       the wake-up from a state that no system makes.
+     - serious
+     - Every testbench feeds ibias from a pfet_01v8 1:1 mirror on vdd whose reference is an
+       ideal 20 uA into its diode (benches/bias_source.spice). The pin current is read
+       through a 0 V source and the mirror's own supply current apart from the IP's.
+     - pd at every corner. tests/test_pd_bench.py runs the pd testbench on a stand-in with
+       the pin tied to ground, which must fail both pd_current and ibias_pd.
