@@ -184,7 +184,7 @@ which added P1 to P4. A case whose cover is not built yet is on the pending list
      - serious
      - The switch is an nfet_01v8_lvt, W 8, L 0.5, with its leakage counted in ibias_pd.
        Regular-Vt devices of W/L 27 and 107 both saturated at slow_cold in simulation
-       (doc/failures/ibias-switch-saturation.rst).
+       (failure note "Bias pin switch in saturation at slow_cold").
      - headroom (project row) with the switch as msi_mv (VDSAT - VDS, 50 mV or more) at every
        corner, where the testbench also prints the pin voltage and the switch drop.
        iq_output and every other row run with a compliant bias source.
