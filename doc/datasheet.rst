@@ -239,7 +239,9 @@ The pair and its cascodes are common-centroid rows with dummies at both ends. MC
 M11 and M13 share two mirrored rows (M13 M11 M11 M13, MC1 MC2, M13 M11 M11 M13, with the
 bleed devices swapped in the second), so the 1:4 replica ratio and the bleed pair sit on the
 axis. The Miller RC, the detector and the degeneration resistors are mirrored about the
-same axis.
+same axis. The power-down switches are drawn in small rows beside the nodes they hold (the
+vo1 pull-ups under the first-stage loads, the OTA header above the OTA mirror and the vcmfb
+pull-down under the OTA pair).
 
 Regenerating the tables
 -----------------------

@@ -11,9 +11,12 @@ array set mos_size {
     bleed     {pfet_01v8_lvt  50 0.75 10  5}
     output    {pfet_01v8_lvt 200 0.75 40  5}
     outload   {nfet_01v8      36 0.5   6  3}
-    otapair   {nfet_01v8_lvt  16 3     4  2}
-    otamirror {pfet_01v8_lvt  20 2     4  2}
+    otapair   {nfet_01v8_lvt  32 3     8  2}
+    otamirror {pfet_01v8_lvt  11 2     2  1}
     otatail   {nfet_01v8      32 2     8  4}
+    pullup    {pfet_01v8       1 0.5   1  1}
+    header    {pfet_01v8      40 0.25  8  4}
+    pulldown  {nfet_01v8       1 0.5   1  1}
 }
 
 # res_high_po sizes: generator width, total L (um), segments in series
@@ -50,18 +53,22 @@ array set mos {
     M14 {outload   outp  vcmfb s14}
     MA1 {otapair   nd    vcmd  ns}
     MA2 {otapair   vcmfb vocm  ns}
-    MA3 {otamirror nd    nd    vdd}
-    MA4 {otamirror vcmfb nd    vdd}
+    MA3 {otamirror nd    nd    va}
+    MA4 {otamirror vcmfb nd    va}
     MA5 {otatail   ns    vbn   vss}
+    MU1 {pullup    vo1p  pdb   vdd}
+    MU2 {pullup    vo1m  pdb   vdd}
+    MH  {header    va    pd    vdd}
+    MD  {pulldown  vcmfb pd    vss}
 }
 
 # Vertical trunks on metal3, left to right; P-side nets on the left
 set trunk_order {
     outp s14 vo1m d1 vip
-    vbp vcn vdd tail vss vddo vbn ns nd vcmfb vcmd vocm
+    pdb vbp vcn vdd va tail vss vddo vbn pd ns nd vcmfb vcmd vocm
     vim d2 vo1p s12 outm
 }
-set ports {vdd vddo vss vip vim outp outm vocm vbn vbp}
+set ports {vdd vddo vss vip vim outp outm vocm vbn vbp pd pdb}
 
 # Spacing (um)
 set row_gap 2.5
@@ -82,15 +89,24 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via1 {x y} {
+# a wide via has its metal2 extension along x, for thin bands at a tight pitch
+proc via1 {x y {shape tall}} {
     rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
     rect m1 [expr {$x - 36}] [expr {$y - 26}] [expr {$x + 36}] [expr {$y + 26}]
-    rect m2 [expr {$x - 26}] [expr {$y - 36}] [expr {$x + 26}] [expr {$y + 36}]
+    if {$shape eq "wide"} {
+        rect m2 [expr {$x - 36}] [expr {$y - 26}] [expr {$x + 36}] [expr {$y + 26}]
+    } else {
+        rect m2 [expr {$x - 26}] [expr {$y - 36}] [expr {$x + 26}] [expr {$y + 36}]
+    }
 }
 
-proc via2 {x y} {
+proc via2 {x y {shape tall}} {
     rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-    rect m2 [expr {$x - 28}] [expr {$y - 38}] [expr {$x + 28}] [expr {$y + 38}]
+    if {$shape eq "wide"} {
+        rect m2 [expr {$x - 38}] [expr {$y - 28}] [expr {$x + 38}] [expr {$y + 28}]
+    } else {
+        rect m2 [expr {$x - 28}] [expr {$y - 38}] [expr {$x + 28}] [expr {$y + 38}]
+    }
     rect m3 [expr {$x - 38}] [expr {$y - 33}] [expr {$x + 38}] [expr {$y + 33}]
 }
 
@@ -209,16 +225,20 @@ proc share_rows {big small rows} {
 
 # Rows, top to bottom
 # M6 has a row of its own between the cascodes and the pair, because no other row
-# has its finger width.
+# has its finger width. So do the power-down switches: the vo1 pull-ups under the
+# loads, the OTA header above its mirror and the vcmfb pull-down under the OTA pair.
 set rows [list \
     {*}[centre_rows M13 M11 MC1 MC2 2] \
     [centre [abba M3 M4] M5] \
+    [abba MU1 MU2] \
+    [lrepeat [unit_count MH] MH] \
     [abba MA3 MA4] \
     [abba M1c M2c] \
     M6 \
     [abba M1 M2] \
     {*}[share_rows M0 MA5 2] \
     [abba MA1 MA2] \
+    MD \
     [abba M14 M12]]
 
 # Every finger placed exactly once
@@ -302,18 +322,53 @@ proc draw_row {index devices top} {
     set span [expr {2 * ($half_w - [i 0.3])}]
     set count [llength $nets]
     set step [expr {$count > 1 ? $span / ($count - 1) : 0}]
-    set k 0
-    foreach net $nets {
-        set y [expr {$cy - $span / 2 + $k * $step}]
-        if {$count == 1} { set y $cy }
-        set band_y($index,$net) $y
-        lappend bands [list $index $net $y $left $right]
-        incr k
-    }
     set contact_row [expr {$height / 2 - [i 0.51]}]
-    foreach gate $gates side [lrange {1 -1} 0 [llength $gates]-1] {
-        set gate_y($index,$gate) [expr {$cy + $side * $contact_row}]
-        lappend bands [list $index $gate $gate_y($index,$gate) $left $right]
+
+    # A finger too short for all its bands (the 1 um switches) carries thin bands at a
+    # fixed pitch for every net but the supply. Sources on the supply are strapped to the
+    # ring on metal1, and the supply band takes the contact row that no gate uses.
+    set narrow [expr {$count > 1 && $step < [i 0.7]}]
+    if {$narrow} {
+        if {[llength $gates] > 1} { error "row $index is too narrow for two gate nets" }
+        set finger_nets [lrange $nets 1 end]
+        set step [i 0.44]
+        set count [llength $finger_nets]
+        if {($count - 1) * $step > 2 * $half_w - [i 0.5]} {
+            error "row $index: $count bands do not fit a $width um finger"
+        }
+        set band_y($index,$supply) [expr {$cy - $contact_row}]
+        lappend bands [list $index $supply $band_y($index,$supply) $left $right 80]
+        set k 0
+        foreach net $finger_nets {
+            set y [expr {$cy - ($count - 1) * $step / 2 + $k * $step}]
+            set band_y($index,$net) $y
+            lappend bands [list $index $net $y $left $right 56]
+            incr k
+        }
+    } else {
+        set k 0
+        foreach net $nets {
+            set y [expr {$cy - $span / 2 + $k * $step}]
+            if {$count == 1} { set y $cy }
+            set band_y($index,$net) $y
+            lappend bands [list $index $net $y $left $right 80]
+            incr k
+        }
+    }
+    # Below 0.26 um the generator puts the gate contacts of neighbouring fingers in
+    # alternate rows, so a gate that short takes a band on both rows.
+    set sides [lrange {1 -1} 0 [llength $gates]-1]
+    if {$length < 0.26} {
+        if {[llength $gates] > 1 || $narrow} { error "row $index has no second contact row free for its short gates" }
+        set sides {{1 -1}}
+    }
+    foreach gate $gates side $sides {
+        set gate_y($index,$gate) {}
+        foreach s $side {
+            set y [expr {$cy + $s * $contact_row}]
+            lappend gate_y($index,$gate) $y
+            lappend bands [list $index $gate $y $left $right 80]
+        }
     }
 
     # straps of each unit
@@ -343,7 +398,18 @@ proc draw_row {index devices top} {
         lassign $mos($dev) size drain gate source
         for {set f 0} {$f <= $nf} {incr f} {
             set net [expr {$f % 2 ? $drain : $source}]
-            via1 [expr {$first + $f * $pitch}] $band_y($index,$net)
+            set fx [expr {$first + $f * $pitch}]
+            if {!$narrow} {
+                via1 $fx $band_y($index,$net)
+            } elseif {$net ne $supply} {
+                via1 $fx $band_y($index,$net) wide
+            } elseif {$f == 0} {
+                hwire m1 $x1 $fx $cy 52
+            } elseif {$f == $nf} {
+                hwire m1 $fx $x2 $cy 52
+            } else {
+                error "$name: an inner source finger has no band in a narrow row"
+            }
         }
         set gy $gate_y($index,$gate)
         set g0 [expr {$first + $pitch / 2}]
@@ -352,8 +418,10 @@ proc draw_row {index devices top} {
         foreach row_y [list [expr {$cy + $contact_row}] [expr {$cy - $contact_row}]] {
             hwire m1 [expr {$g0 - 36}] [expr {$g1 + 36}] $row_y 52
         }
-        for {set f 0} {$f < $nf} {incr f} {
-            via1 [expr {$g0 + $f * $pitch}] $gy
+        foreach y $gy {
+            for {set f 0} {$f < $nf} {incr f} {
+                via1 [expr {$g0 + $f * $pitch}] $y
+            }
         }
     }
     return [list $left $right [expr {$top - $height}]]
@@ -394,11 +462,11 @@ proc reach {net y} {
 
 # Bands on metal2, each reaching the trunk of its net
 foreach band $bands {
-    lassign $band index net y left right
+    lassign $band index net y left right width
     if {![info exists trunk_x($net)]} { error "no trunk for $net" }
     set x $trunk_x($net)
-    hwire m2 [expr {min($left, $x - 40)}] [expr {max($right, $x + 40)}] $y 80
-    via2 $x $y
+    hwire m2 [expr {min($left, $x - 40)}] [expr {max($right, $x + 40)}] $y $width
+    via2 $x $y [expr {$width < 80 ? "wide" : "tall"}]
     reach $net $y
 }
 

@@ -139,10 +139,12 @@ at its top. The pair and its cascodes are common-centroid rows (ABBA) with dummi
 both ends. MC1, MC2, M11 and M13 share two mirrored rows, each M13 M11 M11 M13, MC1 MC2,
 M13 M11 M11 M13 with the bleed devices swapped in the second, so the 1:4 replica ratio
 and the bleed pair both sit on the axis. M3, M4 and M5 share one row, as do M12 and M14,
-the OTA pair and the OTA mirror, each interdigitated with dummies. The Miller RC, the
-detector and the degeneration resistors are mirrored about the cell's axis, and the
-vcmfb RC sits below. The drawn core measures 20308 um2 (ed_core.area_um2 in the run
-named under Results), with zero DRC errors and an LVS match.
+the OTA pair and the OTA mirror, each interdigitated with dummies. The power-down switches
+have small rows of their own beside the nodes they hold: the vo1 pull-ups MU1 and MU2 under
+the load row, the OTA header MH above the OTA mirror and the vcmfb pull-down MD under the
+OTA pair. The Miller RC, the detector and the degeneration resistors are mirrored about
+the cell's axis, and the vcmfb RC sits below. The drawn core measures 20308 um2
+(ed_core.area_um2 in the run named under Results), with zero DRC errors and an LVS match.
 
 ## Building and testing
 
