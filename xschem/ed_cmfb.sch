@@ -87,9 +87,12 @@ C {devices/lab_pin.sym} 1280 -280 0 0 {name=l45 lab=pd}
 C {devices/lab_pin.sym} 1320 -250 0 1 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 1320 -280 0 1 {name=l47 lab=vss}
 T {wire load estimates, from the extracted core} 600 40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 120 0 0 {name=Cw1 m=1 value=80f}
+C {devices/capa.sym} 600 120 0 0 {name=Cw1 m=1 value=95f}
 C {devices/lab_pin.sym} 600 90 0 0 {name=l36 lab=vcmd}
 C {devices/lab_pin.sym} 600 150 0 0 {name=l37 lab=vss}
-C {devices/capa.sym} 760 120 0 0 {name=Cw2 m=1 value=30f}
+C {devices/capa.sym} 760 120 0 0 {name=Cw2 m=1 value=40f}
 C {devices/lab_pin.sym} 760 90 0 0 {name=l38 lab=vcmfb}
 C {devices/lab_pin.sym} 760 150 0 0 {name=l39 lab=vss}
+C {devices/capa.sym} 920 120 0 0 {name=Cw3 m=1 value=20f}
+C {devices/lab_pin.sym} 920 90 0 0 {name=l48 lab=va}
+C {devices/lab_pin.sym} 920 150 0 0 {name=l49 lab=vss}

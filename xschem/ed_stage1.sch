@@ -89,15 +89,15 @@ C {devices/lab_pin.sym} 1780 -280 0 0 {name=l58 lab=pdb}
 C {devices/lab_pin.sym} 1820 -310 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 1820 -280 0 1 {name=l60 lab=vdd}
 T {wire load estimates, from the extracted core} 600 -40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 40 0 0 {name=Cw1 m=1 value=130f}
+C {devices/capa.sym} 600 40 0 0 {name=Cw1 m=1 value=140f}
 C {devices/lab_pin.sym} 600 10 0 0 {name=l37 lab=vo1p}
 C {devices/lab_pin.sym} 600 70 0 0 {name=l38 lab=vss}
-C {devices/capa.sym} 760 40 0 0 {name=Cw2 m=1 value=130f}
+C {devices/capa.sym} 760 40 0 0 {name=Cw2 m=1 value=140f}
 C {devices/lab_pin.sym} 760 10 0 0 {name=l39 lab=vo1m}
 C {devices/lab_pin.sym} 760 70 0 0 {name=l40 lab=vss}
 C {devices/capa.sym} 920 40 0 0 {name=Cw3 m=1 value=170f}
 C {devices/lab_pin.sym} 920 10 0 0 {name=l41 lab=tail}
 C {devices/lab_pin.sym} 920 70 0 0 {name=l42 lab=vss}
-C {devices/capa.sym} 1080 40 0 0 {name=Cw4 m=1 value=50f}
+C {devices/capa.sym} 1080 40 0 0 {name=Cw4 m=1 value=55f}
 C {devices/lab_pin.sym} 1080 10 0 0 {name=l51 lab=vcn}
 C {devices/lab_pin.sym} 1080 70 0 0 {name=l52 lab=vss}

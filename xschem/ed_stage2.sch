@@ -60,10 +60,10 @@ C {devices/lab_pin.sym} 920 -310 0 1 {name=l30 lab=zm}
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l31 lab=vo1p}
 C {devices/lab_pin.sym} 900 -280 0 0 {name=l32 lab=vss}
 T {wire load estimates, from the extracted core} 600 -40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 40 0 0 {name=Cw1 m=1 value=200f}
+C {devices/capa.sym} 600 40 0 0 {name=Cw1 m=1 value=205f}
 C {devices/lab_pin.sym} 600 10 0 0 {name=l33 lab=outp}
 C {devices/lab_pin.sym} 600 70 0 0 {name=l34 lab=vss}
-C {devices/capa.sym} 760 40 0 0 {name=Cw2 m=1 value=200f}
+C {devices/capa.sym} 760 40 0 0 {name=Cw2 m=1 value=205f}
 C {devices/lab_pin.sym} 760 10 0 0 {name=l35 lab=outm}
 C {devices/lab_pin.sym} 760 70 0 0 {name=l36 lab=vss}
 C {devices/capa.sym} 920 40 0 0 {name=Cw3 m=1 value=20f}
