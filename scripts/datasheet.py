@@ -7,6 +7,7 @@ import hashlib
 import math
 import os
 import re
+import shlex
 import subprocess
 import sys
 from dataclasses import dataclass, replace
@@ -16,7 +17,7 @@ import numpy as np
 
 from pages import ROOT, list_table, load, paragraph
 
-from eupnea import model
+from eupnea import model, wake
 from eupnea.settling import settling, window_mean
 from eupnea.tian import loop_gain, margins
 from eupnea.wrdata import DataError, read_json, read_text, read_wrdata
@@ -38,7 +39,9 @@ PLOT_BYTES = 80_000
 
 REPORT_KEYS = {"version": str, "verdict": str, "not_run": list, "figures": dict, "checks": dict, "inputs": dict}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-FIGURE_LINE = r"^\s*{name}\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# a .meas over an interval prints its from= and to= after the value
+FIGURE_LINE = rf"^\s*{{name}}\s*=\s*({NUMBER})(?:\s+from=\s*{NUMBER}\s+to=\s*{NUMBER})?\s*$"
 
 
 # readers
@@ -186,7 +189,12 @@ def sources(config):
             found[bench["name"]] = "model and extracted core" if drawn else "model and schematic"
             continue
         deck = read_text(ROOT / bench["deck"], "deck")
-        if re.search(r"^\s*\.include\s+leaves\.spice\s*$", deck, re.IGNORECASE | re.MULTILINE) or not drawn:
+        flags = re.IGNORECASE | re.MULTILINE
+        composed = re.search(r"^\s*\.include\s+leaves\.spice\s*$", deck, flags)
+        # a deck with neither the IP nor the core (rnet) simulates schematic cells alone
+        core = (re.search(r"^\s*\.include\s+dut\.spice\s*$", deck, flags)
+                or re.search(r"^\s*x\S*\s.*\sed_core\s*$", deck, flags))
+        if composed or not core or not drawn:
             found[bench["name"]] = "schematic"
         else:
             found[bench["name"]] = "extracted core"
@@ -366,19 +374,64 @@ def evaluate(corner):
         corner.err_pct = 100 * abs(corner.settle_ns - measured["settle_ns"]) / measured["settle_ns"]
 
 
-def offset_samples(run):
-    """vos_mv of every mismatch sample of the idle bench, by corner."""
-    folder = Path(run) / "spec" / "idle"
+def mismatch_samples(run, bench, name):
+    """NAME as printed by every mismatch sample of BENCH, by corner and in sample order."""
+    folder = Path(run) / "spec" / bench
     if not folder.is_dir():
-        raise DataError(f"{folder}: no idle bench folders in the run")
-    samples = {}
-    for sample in sorted(folder.iterdir()):
+        raise DataError(f"{folder}: no {bench} bench folders in the run")
+    found = {}
+    for sample in folder.iterdir():
         match = re.fullmatch(r"(.+)_sample_(\d+)", sample.name)
         if match:
-            samples.setdefault(match.group(1), []).append(read_printed(sample / "run.log", "vos_mv"))
-    if not samples:
+            value = read_printed(sample / "run.log", name)
+            found.setdefault(match.group(1), []).append((int(match.group(2)), value))
+    if not found:
         raise DataError(f"{folder}: no mismatch samples")
-    return samples
+    return {corner: [value for _, value in sorted(pairs)] for corner, pairs in found.items()}
+
+
+def offset_samples(run):
+    return mismatch_samples(run, "idle", "vos_mv")
+
+
+@dataclass
+class Spread:
+    corner: str
+    count: int
+    mean: float
+    sigma: float
+
+    @property
+    def relative(self):
+        return self.sigma / abs(self.mean)
+
+
+def check_network(samples, values):
+    """The rnet samples' spread, which must give the two ends that signoff judged in gain_network."""
+    judged = [value for value in values if value.row == "gain_network"]
+    if len(judged) != 2 or judged[0].where != judged[1].where:
+        raise DataError(f"the run has {len(judged)} values of gain_network, expected the two ends "
+                        f"of one 3 sigma range")
+    where, corner = judged[0].where, judged[0].corner
+    match = re.fullmatch(r"[^,]+, 3sigma of (\d+) samples", where)
+    if not match:
+        raise DataError(f"gain_network was judged at {where!r}, not as 3 sigma of mismatch samples")
+    if corner not in samples:
+        raise DataError(f"no rnet samples at {corner}, where gain_network was judged")
+    gains = samples[corner]
+    if len(gains) != int(match.group(1)):
+        raise DataError(f"{len(gains)} rnet samples at {corner}, but gain_network judged {match.group(1)}")
+
+    if len(set(gains)) == 1:
+        raise DataError(f"the rnet samples at {corner} are all alike, so they show no mismatch")
+    spread = Spread(corner, len(gains), float(np.mean(gains)), float(np.std(gains, ddof=1)))
+    low, high = sorted(value.value for value in judged)
+    if (abs((low + high) / 2 - spread.mean) > 1e-6 * abs(spread.mean)
+            or not math.isclose((high - low) / 6, spread.sigma, rel_tol=1e-4)):
+        raise DataError(f"the rnet samples at {corner} give {spread.mean - 3 * spread.sigma:.6g} to "
+                        f"{spread.mean + 3 * spread.sigma:.6g}, but the run judged gain_network at "
+                        f"{low:.6g} to {high:.6g}")
+    return spread
 
 
 def check_offset(samples, values):
@@ -450,7 +503,24 @@ def budget(corners, samples):
     return picks
 
 
-def budget_text(picks, corners, samples, values, conditions):
+def percent(fraction):
+    return f"{100 * fraction:.3f} %"
+
+
+def gain_rows(gain, spread):
+    """The gain error table: the drawn terms and their total, then the resistor mismatch and the range."""
+    rows = [["finite loop gain", percent(gain["loop_gain"])],
+            ["resistor ratio, as drawn", percent(gain["ratio"])],
+            ["source resistance", percent(gain["source"])],
+            ["total, as drawn", percent(gain["total"])],
+            [f"resistor mismatch, sigma ({spread.count} samples at {spread.corner})", percent(spread.relative)],
+            ["resistor mismatch, 3 sigma", f"+- {percent(3 * spread.relative)}"]]
+    low, high = gain["total"] - 3 * spread.relative, gain["total"] + 3 * spread.relative
+    rows.append(["total with 3 sigma of mismatch", f"{percent(low)} to {percent(high)}"])
+    return rows
+
+
+def budget_text(picks, corners, samples, values, conditions, spread, network_source):
     by_name = {corner.name: corner for corner in corners}
     gain_corner = picks["gain"].corner
     gain = model.gain_error(by_name[gain_corner].params, NOMINAL_GAIN)
@@ -463,8 +533,8 @@ def budget_text(picks, corners, samples, values, conditions):
     band = f"{frequency_text(low)} to {frequency_text(high)}"
 
     lines = [
-        ["gain error", gain_corner, f"{100 * gain['total']:.3f} %",
-         small_voltage(FULL_SCALE * abs(gain["total"]))],
+        ["gain error", gain_corner, f"{percent(gain['total'])} +- {percent(3 * spread.relative)} (3 sigma)",
+         f"up to {small_voltage(FULL_SCALE * (abs(gain['total']) + 3 * spread.relative))}"],
         ["offset, 3 sigma", offset.corner, f"{small_voltage(offset.value / offset_gain)} at inp, inm",
          small_voltage(offset.value)],
         [f"noise, {band}", noise.corner, f"{small_voltage(noise.value)} rms at the source",
@@ -473,12 +543,10 @@ def budget_text(picks, corners, samples, values, conditions):
          f"{settle.residue * 1e6:.3g} ppm of the step", small_voltage(FULL_SCALE * settle.residue)],
     ]
     text = list_table(["Item", "Worst corner", "Figure", "At the output, 1.2 V step"], lines, "30 16 30 24")
-    terms = {"finite loop gain": gain["loop_gain"], "resistor ratio": gain["ratio"],
-             "source resistance": gain["source"]}
-    text += list_table([f"Gain error at {gain_corner}", "Against -4"],
-                       [[name, f"{100 * value:.3f} %"] for name, value in terms.items()]
-                       + [["total", f"{100 * gain['total']:.3f} %"]], "50 50")
+    text += list_table([f"Gain error at {gain_corner}", "Against -4"], gain_rows(gain, spread), "50 50")
 
+    terms = {"finite loop gain": gain["loop_gain"], "drawn resistor ratio": gain["ratio"],
+             "source resistance": gain["source"], "resistor mismatch": 3 * spread.relative}
     largest, _ = worst({name: abs(value) for name, value in terms.items()})
     words = [f"Gain error is taken at {gain_corner} ({describe(conditions[gain_corner])}), the corner with "
              f"the largest total of the {picks['gain'].candidates} model corners. Its largest term is the "
@@ -486,12 +554,24 @@ def budget_text(picks, corners, samples, values, conditions):
     if largest == "source resistance":
         words[-1] += (" The 50 Ohm source adds to Rin, and low resistors make it a larger part of the "
                       "input resistance.")
+    elif largest == "resistor mismatch":
+        words[-1] += " Its 3 sigma figure is the one compared."
     measured = [value for value in values if value.row == "function" and value.corner == gain_corner]
     if measured:
         farthest = max(measured, key=lambda value: abs(value.value / NOMINAL_GAIN - 1))
         words[-1] += (f" The step testbench measures a gain of {farthest.value:.4f} there "
                       f"({farthest.where}, extracted core), {100 * (farthest.value / NOMINAL_GAIN - 1):.3f} % "
                       f"from -4.")
+    elsewhere = (f" The samples are drawn at {spread.corner} only, and the same relative spread is taken at "
+                 f"{gain_corner}, because the kit gives the mismatch of res_high_po as a fraction of the "
+                 f"resistance." if spread.corner != gain_corner else "")
+    words.append(f"The resistor mismatch comes from the {spread.count} fixed-seed mismatch samples of the rnet "
+                 f"testbench ({network_source}) at {spread.corner} ({describe(conditions[spread.corner])}), "
+                 f"which the gain_network row judges. The network gain with the 50 Ohm source, "
+                 f"-Rf/(Rin + 50 Ohm), has a mean of {spread.mean:.4f} over them and a sigma of "
+                 f"{percent(spread.relative)} of the mean, so 3 sigma is {percent(3 * spread.relative)}. "
+                 f"The range of the total adds 3 sigma of the mismatch either way to the drawn total."
+                 + elsewhere)
 
     judged = [value for value in values if value.row == "offset_sigma"]
     words.append(f"Offset is taken at {offset.corner} ({describe(conditions[offset.corner])}), the corner "
@@ -541,6 +621,231 @@ def agreement_table(corners, judged):
         body.append([corner.name, f"{corner.settle_ns:.1f}", transistor, err, signed])
     return list_table(["Corner", "Model (ns)", "Transistors (ns)", "err_pct", "err_pct, sign-off"], body,
                       "24 18 20 16 22")
+
+
+# power-down
+
+PD_FIGURES = ("pd_ua", "vdd_pd_ua", "vddo_pd_ua", "ibias_pd_ua", "outp_v", "outm_v")
+WAKE_ROWS = ("wakeup", "wakeup_short", "wakeup_ramp")
+
+
+def row_spec(config, row):
+    found = [spec for spec in config["spec"] if spec["name"] == row]
+    if len(found) != 1:
+        raise DataError(f"{CONFIG} has {len(found)} rows named {row}, expected one")
+    return found[0]
+
+
+def row_figure(config, row, bench):
+    """The figure that ROW reads from BENCH (long_ns for wakeup)."""
+    spec = row_spec(config, row)
+    match = re.fullmatch(rf"{bench}\.(\w+)", spec["figure"])
+    if not match:
+        raise DataError(f"row {row} reads {spec['figure']}, not a figure of the {bench} bench")
+    return match.group(1)
+
+
+def limit_words(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return f"{number(low)} to {number(high)}{unit}"
+    if high is not None:
+        return f"at most {number(high)}{unit}"
+    return f"at least {number(low)}{unit}"
+
+
+def every_corner(values, row, names):
+    """Each corner's worst value of ROW, which must have one at every corner of NAMES."""
+    found = by_corner(values, row)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DataError(f"the {row} row has no value at {missing[0]}")
+    return found
+
+
+@dataclass
+class Leakage:
+    corner: str
+    total: float
+    vdd: float
+    vddo: float
+    ibias: float
+    outp: float
+    outm: float
+
+
+def power_down(run, values, names):
+    """Each corner's power-down current, split by pin, and the output levels, from the pd run logs."""
+    totals = every_corner(values, "pd_current", names)
+    pins = every_corner(values, "ibias_pd", names)
+    found = []
+    for name in names:
+        log = Path(run) / "spec" / "pd" / totals[name].folder / "run.log"
+        printed = {figure: read_printed(log, figure) for figure in PD_FIGURES}
+
+        # the log must be the run that signoff judged, and its parts must add up
+        for figure, judged in (("pd_ua", totals[name]), ("ibias_pd_ua", pins[name])):
+            if not math.isclose(printed[figure], judged.value, rel_tol=1e-6, abs_tol=1e-15):
+                raise DataError(f"{log}: {figure} = {printed[figure]:.6g}, but the run judged "
+                                f"{judged.row} at {judged.value:.6g} there")
+        parts = [printed[figure] for figure in ("vdd_pd_ua", "vddo_pd_ua", "ibias_pd_ua")]
+        if abs(sum(parts) - printed["pd_ua"]) > 1e-4 * sum(map(abs, parts + [printed["pd_ua"]])) + 1e-15:
+            raise DataError(f"{log}: vdd, vddo and ibias currents add up to {sum(parts):.6g} uA, "
+                            f"not to pd_ua = {printed['pd_ua']:.6g}")
+        found.append(Leakage(name, printed["pd_ua"], *parts, printed["outp_v"], printed["outm_v"]))
+    return found
+
+
+def leakage_table(leakages):
+    body = [[item.corner, number(item.total), number(item.vdd), number(item.vddo), number(item.ibias),
+             f"{item.outp:.3f}", f"{item.outm:.3f}"] for item in leakages]
+    return list_table(["Corner", "Total (uA)", "vdd (uA)", "vddo (uA)", "ibias pin (uA)", "outp (V)",
+                       "outm (V)"], body, "22 13 13 13 13 13 13")
+
+
+def power_down_text(leakages, typical, config, conditions, source):
+    highest = max(leakages, key=lambda item: item.total)
+    pin = max(leakages, key=lambda item: item.ibias)
+    levels = [level for item in leakages for level in (item.outp, item.outm)]
+    words = (f"The table gives the current of each pin with pd high, from the pd testbench ({source}) at "
+             f"every corner, and the level at which each output rests. The IP draws at most "
+             f"{number(highest.total)} uA in power-down, at {highest.corner} "
+             f"({describe(conditions[highest.corner])}), and the pd_current row allows "
+             f"{limit_words(row_spec(config, 'pd_current'))}. At tt it draws {number(typical.value)} uA "
+             f"(pd_current_tt, {limit_words(row_spec(config, 'pd_current_tt'))}). The ibias pin takes at "
+             f"most {number(pin.ibias)} uA, at {pin.corner} (ibias_pd, "
+             f"{limit_words(row_spec(config, 'ibias_pd'))}). The outputs rest between {min(levels):.3f} V "
+             f"and {max(levels):.3f} V.")
+    return leakage_table(leakages) + paragraph(words)
+
+
+# wake-up
+
+def common_mode(value):
+    """The source common mode of a place such as 'tt vicm=0.85'."""
+    match = re.search(rf"\bvicm=({NUMBER})(?:[ ,]|$)", value.where)
+    if not match:
+        raise DataError(f"{value.row} at {value.where!r}: no source common mode in the place")
+    return float(match.group(1))
+
+
+def wake_picks(values, names):
+    """Each wake-up row's worst value at every corner."""
+    return {row: every_corner(values, row, names) for row in WAKE_ROWS}
+
+
+def wake_table(picks, names):
+    body = []
+    for name in names:
+        cells = [name]
+        for row in WAKE_ROWS:
+            place = picks[row][name]
+            cells += [number(place.value), f"{common_mode(place):g}"]
+        body.append(cells)
+    return list_table(["Corner", "wakeup (ns)", "vicm (V)", "wakeup_short (ns)", "vicm (V)",
+                       "wakeup_ramp (mV)", "vicm (V)"], body, "22 13 13 13 13 13 13")
+
+
+def duration_text(seconds):
+    if seconds >= 1e-6:
+        return f"{seconds * 1e6:.3g} us"
+    return f"{seconds * 1e9:.3g} ns"
+
+
+def wake_text(picks, held, names, config, conditions, source):
+    words = []
+    for row, what in (("wakeup", f"after {duration_text(held['wakeup'])} of power-down"),
+                      ("wakeup_short", f"after a pd pulse of {duration_text(held['wakeup_short'])}")):
+        corner, _ = worst({name: value.value for name, value in picks[row].items()})
+        place = picks[row][corner]
+        words.append(f"The slowest wake-up {what} is {number(place.value)} ns, at {corner} "
+                     f"({describe(conditions[corner])}) with the source common mode at "
+                     f"{common_mode(place):g} V, and the {row} row allows "
+                     f"{limit_words(row_spec(config, row))}.")
+    corner, _ = worst({name: value.value for name, value in picks["wakeup_ramp"].items()})
+    place = picks["wakeup_ramp"][corner]
+    words.append(f"With pd held high through the supply ramp, the state after the release is at most "
+                 f"{number(place.value)} mV from the amplifier's own, at {corner} with the source common "
+                 f"mode at {common_mode(place):g} V (wakeup_ramp, "
+                 f"{limit_words(row_spec(config, 'wakeup_ramp'))}).")
+    words.append(f"Every figure comes from the wake testbench ({source}).")
+    return wake_table(picks, names) + paragraph(" ".join(words))
+
+
+def release_names(config):
+    """The names that the wake bench's extractor gives the releases of pd, in order."""
+    bench = next((bench for bench in config.get("bench", []) if bench["name"] == "wake"), None)
+    if bench is None or "post" not in bench:
+        raise DataError(f"{CONFIG} has no wake bench with a post command")
+    words = shlex.split(bench["post"])
+    if "eupnea.wake" not in words:
+        raise DataError("the post command of the wake bench does not run eupnea.wake")
+    options = words[words.index("eupnea.wake") + 1:]
+    # the datasheet repeats the extractor with its defaults, so other options would go unseen
+    if len(options) != 3 or options[1] != "--names":
+        raise DataError(f"the wake bench's post passes {' '.join(options[1:])!r}; the datasheet "
+                        f"repeats eupnea.wake with --names alone")
+    return [name.strip() for name in options[2].split(",")]
+
+
+def release_of(config, row):
+    """The release of pd whose wake-up time ROW reads (long for wakeup)."""
+    figure = row_figure(config, row, "wake")
+    if not figure.endswith("_ns"):
+        raise DataError(f"row {row} reads wake.{figure}, not a wake-up time")
+    return figure[:-len("_ns")]
+
+
+@dataclass
+class Release:
+    time: np.ndarray
+    output: np.ndarray
+    common: np.ndarray
+    held: float
+    end: float
+    wake_ns: float = None
+
+
+def releases(path, names):
+    """Every release of pd in a wake.txt, with time from its falling edge and the extractor's wake-up time."""
+    table = read_wrdata(path, 3)
+    time, (output, common, pin) = table.scale, table.vectors
+    try:
+        figures = wake.wake(time, output, common, pin, names)
+    except DataError as error:
+        raise DataError(f"{path}: {error}") from None
+
+    falling, rising = wake.crossings(time, pin, (pin.max() + pin.min()) / 2)
+    found = {}
+    for name, edge in zip(names, falling):
+        before = [moment for moment in rising if moment < edge]
+        after = [moment for moment in rising if moment > edge]
+        if not before:
+            raise DataError(f"{path}: pd does not rise before the release {name}")
+        end = after[0] if after else time[-1]
+        found[name] = Release(time - edge, output, common, edge - before[-1], end - edge,
+                              figures.get(f"{name}_ns"))
+    return found
+
+
+def released(found, name, path):
+    if name not in found or found[name].wake_ns is None:
+        raise DataError(f"{path}: no wake-up time after the release {name}")
+    return found[name]
+
+
+def check_wake(found, judged, path):
+    """Our wake-up time from the plotted file must be the one that signoff judged there."""
+    if not math.isclose(found.wake_ns, judged.value, rel_tol=1e-3, abs_tol=0.01):
+        raise DataError(f"{path}: wake-up {found.wake_ns:.4g} ns here, but the run judged {judged.row} "
+                        f"at {judged.value:.4g} ns there")
+
+
+def wake_corners(values):
+    """tt and the corner that wakes slowest."""
+    slowest, _ = worst({name: value.value for name, value in by_corner(values, "wakeup").items()})
+    return ["tt"] if slowest == "tt" else ["tt", slowest]
 
 
 # plots
@@ -647,6 +952,30 @@ def plot_noise(corners, picked, label):
     return save(pyplot, canvas, "input_noise.png", f"Input-referred noise spectrum, extracted core, {label}")
 
 
+def plot_wake(traces, label):
+    """Differential output and common mode after the release of pd, one curve per run folder."""
+    pyplot, canvas = figure((6.4, 4.0))
+    output, common = canvas.add_subplot(2, 1, 1), canvas.add_subplot(2, 1, 2, sharex=canvas.axes[0])
+    end = min(found.end for found in traces.values())
+    for where, found in traces.items():
+        shown = (found.time >= -0.1 * end) & (found.time <= end)
+        time = found.time[shown] * 1e9
+        line, = output.plot(time, found.output[shown], linewidth=1,
+                            label=f"{where}, {found.wake_ns:.0f} ns")
+        common.plot(time, found.common[shown], linewidth=1, color=line.get_color())
+        for axis in (output, common):
+            axis.axvline(found.wake_ns, color=line.get_color(), linestyle="--", linewidth=0.8)
+    output.set_ylabel("v(outp, outm) (V)")
+    output.legend(fontsize=7)
+    common.set_ylabel("common mode (V)")
+    common.set_xlabel("time after pd falls (ns)")
+    for axis in (output, common):
+        axis.axvline(0, color="gray", linewidth=0.8)
+        axis.tick_params(labelsize=8)
+        axis.grid(True, which="major", linewidth=0.3)
+    return save(pyplot, canvas, "wakeup.png", f"Wake-up after power-down, {label}")
+
+
 def image(path, caption):
     return [f".. figure:: {path.relative_to(TABLES.parent).as_posix()}", "", *(
         "   " + line if line else "" for line in paragraph(caption))]
@@ -683,7 +1012,17 @@ def main(argv=None):
         judged = check_agreement(corners, values)
         samples = offset_samples(RUN)
         check_offset(samples, values)
+        networks = mismatch_samples(RUN, "rnet", row_figure(config, "gain_network", "rnet"))
+        spread = check_network(networks, values)
         picks = budget(corners, samples)
+        benches = sources(config)
+
+        names = list(conditions)
+        leakages = power_down(RUN, values, names)
+        typical = every_corner(values, "pd_current_tt", ["tt"])["tt"]
+        wakes = wake_picks(values, names)
+        order = release_names(config)
+        long_name, short_name = release_of(config, "wakeup"), release_of(config, "wakeup_short")
 
         figures = {}
         for name in ("ed_core.area_um2", "ed_core.wiring_fF"):
@@ -702,6 +1041,18 @@ def main(argv=None):
         step_plot = plot_step(RUN, picked, values, run_label)
         loop_plot = plot_loop(RUN, picked, values, run_label)
         noise_plot = plot_noise(corners, picked, run_label)
+
+        plotted, held = {}, {}
+        for name in wake_corners(values):
+            place = wakes["wakeup"][name]
+            path = RUN / "spec" / "wake" / place.folder / "wake.txt"
+            found = releases(path, order)
+            plotted[place.where] = released(found, long_name, path)
+            check_wake(plotted[place.where], place, path)
+            if name == "tt":
+                held = {"wakeup": found[long_name].held,
+                        "wakeup_short": released(found, short_name, path).held}
+        wake_plot = plot_wake(plotted, f"{benches['wake']}, {run_label}")
     except DataError as error:
         sys.stderr.write(f"datasheet: error: {error}\n")
         return 1
@@ -724,7 +1075,8 @@ def main(argv=None):
     lines += section("run", paragraph(intro))
     lines += section("performance", performance_table(rows))
     lines += section("conditions", conditions_table(rows))
-    lines += section("budget", budget_text(picks, corners, samples, values, conditions))
+    lines += section("budget", budget_text(picks, corners, samples, values, conditions, spread,
+                                           benches["rnet"]))
     drc, lvs = checks["drc"], checks["lvs"]
     lines += section("area", paragraph(
         f"The drawn core measures {figures['ed_core.area_um2']:.0f} um2 (ed_core.area_um2). "
@@ -744,9 +1096,17 @@ def main(argv=None):
         f"and the 50 Ohm source, extracted core, from {model_label}. The grey band is the ADC band "
         f"of the error budget.")))
 
+    lines += section("power-down", power_down_text(leakages, typical, config, conditions, benches["pd"]))
+    lines += section("wake-up", wake_text(wakes, held, names, config, conditions, benches["wake"]))
+    lines += section("wakeup-plot", image(wake_plot, (
+        f"Differential output and output common mode after {duration_text(held['wakeup'])} of "
+        f"power-down at {' and '.join(wake_corners(values))}, each at the source common mode where it wakes "
+        f"slowest, {benches['wake']}, {run_label}. Time runs from the falling edge of pd, and the dashed "
+        f"lines mark each wake-up time.")))
+
     TABLES.write_text("\n".join(lines).rstrip() + "\n", encoding="utf-8")
-    print(f"datasheet: wrote {TABLES.relative_to(ROOT)}, {step_plot.name}, {loop_plot.name} and "
-          f"{noise_plot.name}")
+    print(f"datasheet: wrote {TABLES.relative_to(ROOT)}, {step_plot.name}, {loop_plot.name}, "
+          f"{noise_plot.name} and {wake_plot.name}")
     return 0
 
 

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT, rst_table_rows
 from eupnea import model
 from eupnea.wrdata import DataError
 
@@ -80,6 +80,8 @@ def test_sources_of_the_benches():
     assert found["step"] == found["loop"] == found["noise"] == "extracted core"
     assert found["cm1"] == found["headroom"] == found["stage_ac"] == "schematic"
     assert found["model"] == "model and extracted core"
+    assert found["pd"] == found["wake"] == "extracted core"
+    assert found["rnet"] == "schematic"
 
 
 # values
@@ -134,6 +136,18 @@ def test_printed_value_must_be_there_once(tmp_path):
     log.write_text("vos_mv = 1\nvos_mv = 2\n")
     with pytest.raises(DataError, match="2 values of vos_mv"):
         datasheet.read_printed(log, "vos_mv")
+
+
+def test_printed_value_of_a_measure_over_an_interval(tmp_path):
+    assert datasheet.read_printed(CASES / "datasheet_pd_run.log", "outp_v") == 0.931204
+    assert datasheet.read_printed(CASES / "datasheet_pd_run.log", "pd_ua") == 7.03399
+    log = tmp_path / "run.log"
+    log.write_text("outp_v              =  failed\n")
+    with pytest.raises(DataError, match="0 values of outp_v"):
+        datasheet.read_printed(log, "outp_v")
+    log.write_text("outp_v = 9.3e-01 from= 5e-07\n")
+    with pytest.raises(DataError, match="0 values of outp_v"):
+        datasheet.read_printed(log, "outp_v")
 
 
 # run folders
@@ -227,3 +241,304 @@ def test_residue_inside_the_final_window_fails():
     time = np.linspace(0, 200e-9, 2001)
     with pytest.raises(DataError, match="falls in the final window"):
         datasheet.residue(time, np.ones_like(time), [100e-9])
+
+
+# resistor network mismatch
+
+def write_samples(run, bench, name, values, corner="tt"):
+    for index, value in values.items():
+        folder = run / "spec" / bench / f"{corner}_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"rin = 8.0e+03\nrf = 3.2e+04\n{name} = {value!r}\n")
+
+
+def test_network_samples_in_sample_order(tmp_path):
+    write_samples(tmp_path, "rnet", "gain", {10: -3.93, 2: -3.96, 1: -3.95})
+    (tmp_path / "spec" / "rnet" / "tt").mkdir()
+    assert datasheet.mismatch_samples(tmp_path, "rnet", "gain") == {"tt": [-3.95, -3.96, -3.93]}
+
+
+def test_run_without_rnet_folders_fails(tmp_path):
+    with pytest.raises(DataError, match="no rnet bench folders"):
+        datasheet.mismatch_samples(tmp_path, "rnet", "gain")
+    (tmp_path / "spec" / "rnet" / "tt").mkdir(parents=True)
+    with pytest.raises(DataError, match="no mismatch samples"):
+        datasheet.mismatch_samples(tmp_path, "rnet", "gain")
+
+
+def test_network_sample_without_gain_fails(tmp_path):
+    write_samples(tmp_path, "rnet", "rf", {1: 3.2e4})
+    with pytest.raises(DataError, match="0 values of gain"):
+        datasheet.mismatch_samples(tmp_path, "rnet", "gain")
+
+
+def judged_network(low, high, count=3):
+    return [datasheet.Value("gain_network", f"tt, 3sigma of {count} samples", value, "V/V")
+            for value in (low, high)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_network_spread_of_known_samples(order):
+    samples = {"tt": [-3.9, -4.0, -4.1]}
+    spread = datasheet.check_network(samples, judged_network(-4.3, -3.7)[::order])
+    assert (spread.corner, spread.count) == ("tt", 3)
+    assert spread.mean == pytest.approx(-4.0)
+    assert spread.sigma == pytest.approx(0.1)
+    assert spread.relative == pytest.approx(0.025)
+
+
+@pytest.mark.parametrize("judged, words", [
+    (judged_network(-4.2, -3.8), "judged gain_network at -4.2 to -3.8"),
+    (judged_network(-4.4, -3.8), "judged gain_network at -4.4 to -3.8"),
+    (judged_network(-4.3, -3.7, count=30), "3 rnet samples at tt, but gain_network judged 30"),
+    (judged_network(-4.3, -3.7)[:1], "1 values of gain_network"),
+    ([], "0 values of gain_network"),
+    ([datasheet.Value("gain_network", "tt, sigma of 3 samples", 0.1, "V/V")] * 2, "not as 3 sigma"),
+    ([datasheet.Value("gain_network", "slow, 3sigma of 3 samples", value, "V/V") for value in (-4.3, -3.7)],
+     "no rnet samples at slow"),
+])
+def test_network_spread_must_match_the_run(judged, words):
+    with pytest.raises(DataError, match=words):
+        datasheet.check_network({"tt": [-3.9, -4.0, -4.1]}, judged)
+
+
+def test_network_samples_all_alike_fail():
+    with pytest.raises(DataError, match="all alike"):
+        datasheet.check_network({"tt": [-3.95] * 3}, judged_network(-3.95, -3.95))
+
+
+def test_gain_rows_carry_the_mismatch():
+    gain = {"loop_gain": -0.00067, "ratio": 0.0, "source": -0.01479, "total": -0.01545}
+    spread = datasheet.Spread("tt", 30, -3.95, 0.0158)
+    rows = dict(datasheet.gain_rows(gain, spread))
+    assert rows["total, as drawn"] == "-1.545 %"
+    assert rows["resistor mismatch, sigma (30 samples at tt)"] == "0.400 %"
+    assert rows["resistor mismatch, 3 sigma"] == "+- 1.200 %"
+    assert rows["total with 3 sigma of mismatch"] == "-2.745 % to -0.345 %"
+
+
+# power-down
+
+PD_LOG = (CASES / "datasheet_pd_run.log").read_text()
+
+
+def pd_run(tmp_path, logs):
+    for corner, text in logs.items():
+        folder = tmp_path / "spec" / "pd" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+    return tmp_path
+
+
+def pd_values(**corners):
+    values = []
+    for corner, (total, pin) in corners.items():
+        values += [datasheet.Value("pd_current", corner, total, "uA"),
+                   datasheet.Value("ibias_pd", corner, pin, "uA")]
+    return values
+
+
+def tt_log():
+    return (PD_LOG.replace("1.71402e+00", "1.20000e-02").replace("5.31877e+00", "3.00000e-02")
+            .replace("1.20000e-03", "2.00000e-05").replace("7.03399e+00", "4.20200e-02")
+            .replace("9.312040e-01", "9.480000e-01"))
+
+
+def test_power_down_of_each_corner(tmp_path):
+    run = pd_run(tmp_path, {"tt": tt_log(), "fast_hot_high": PD_LOG})
+    leakages = datasheet.power_down(run, pd_values(tt=(0.04202, 2e-5), fast_hot_high=(7.03399, 1.2e-3)),
+                                    ["tt", "fast_hot_high"])
+    assert leakages == [datasheet.Leakage("tt", 0.04202, 0.012, 0.03, 2e-5, 0.948, 0.870211),
+                        datasheet.Leakage("fast_hot_high", 7.03399, 1.71402, 5.31877, 1.2e-3, 0.931204,
+                                          0.870211)]
+    rows = rst_table_rows("\n".join(datasheet.leakage_table(leakages)))
+    assert rows[1] == ["fast_hot_high", "7.034", "1.714", "5.319", "0.0012", "0.931", "0.870"]
+
+
+def test_power_down_text_names_the_worst_corner(tmp_path):
+    leakages = [datasheet.Leakage("tt", 0.042, 0.012, 0.03, 2e-5, 0.948, 0.852),
+                datasheet.Leakage("fast_hot_high", 7.034, 1.714, 5.319, 1.2e-3, 0.931, 0.870),
+                datasheet.Leakage("slow", 2.1, 0.5, 1.6, 3e-3, 0.94, 0.861)]
+    config = datasheet.load(datasheet.CONFIG)
+    conditions = {corner["name"]: corner for corner in config["corner"]}
+    typical = datasheet.Value("pd_current_tt", "tt", 0.042, "uA")
+    words = " ".join(datasheet.power_down_text(leakages, typical, config, conditions, "extracted core"))
+    assert "at most 7.034 uA in power-down, at fast_hot_high (ff, 1.98 V, 125 C" in words
+    assert "allows at most 15 uA" in words
+    assert "At tt it draws 0.042 uA (pd_current_tt, at most 1 uA)" in words
+    assert "at most 0.003 uA, at slow (ibias_pd, at most 0.1 uA)" in words
+    assert "between 0.852 V and 0.948 V" in words
+
+
+@pytest.mark.parametrize("log, values, words", [
+    (PD_LOG, pd_values(fast_hot_high=(7.0, 1.2e-3)), "pd_ua = 7.03399, but the run judged pd_current at 7"),
+    (PD_LOG, pd_values(fast_hot_high=(7.03399, 1e-3)), "ibias_pd_ua = 0.0012, but the run judged ibias_pd"),
+    (PD_LOG.replace("5.31877e+00", "5.21877e+00"), pd_values(fast_hot_high=(7.03399, 1.2e-3)),
+     "add up to 6.93399 uA, not to pd_ua = 7.03399"),
+    (PD_LOG.replace("outm_v  ", "outn_v  "), pd_values(fast_hot_high=(7.03399, 1.2e-3)), "0 values of outm_v"),
+    (PD_LOG, pd_values(tt=(7.03399, 1.2e-3)), "the pd_current row has no value at fast_hot_high"),
+    (PD_LOG, pd_values(fast_hot_high=(7.03399, 1.2e-3))[:1], "the run has no values of the row ibias_pd"),
+])
+def test_power_down_that_does_not_read_fails(tmp_path, log, values, words):
+    run = pd_run(tmp_path, {"fast_hot_high": log})
+    with pytest.raises(DataError, match=words):
+        datasheet.power_down(run, values, ["fast_hot_high"])
+
+
+def test_power_down_without_its_log_fails(tmp_path):
+    with pytest.raises(DataError, match="no such run log"):
+        datasheet.power_down(tmp_path, pd_values(tt=(0.04, 2e-5)), ["tt"])
+
+
+# wake-up
+
+def test_common_mode_of_a_place():
+    assert datasheet.common_mode(datasheet.Value("wakeup", "fs_cold vicm=0.95", 640.0, "ns")) == 0.95
+    with pytest.raises(DataError, match="no source common mode"):
+        datasheet.common_mode(datasheet.Value("wakeup", "fs_cold", 640.0, "ns"))
+
+
+def wake_values(first, second):
+    values = []
+    for row in datasheet.WAKE_ROWS:
+        values += [datasheet.Value(row, "tt vicm=0.85", first, "ns"),
+                   datasheet.Value(row, "tt vicm=0.95", second, "ns"),
+                   datasheet.Value(row, "slow vicm=0.85", 700.0, "ns")]
+    return values
+
+
+@pytest.mark.parametrize("first, second", [(612.4, 655.1), (655.1, 612.4)])
+def test_slowest_wake_up_of_each_corner_in_either_order(first, second):
+    picks = datasheet.wake_picks(wake_values(first, second), ["tt", "slow"])
+    rows = rst_table_rows("\n".join(datasheet.wake_table(picks, ["tt", "slow"])))
+    vicm = "0.95" if second > first else "0.85"
+    assert rows[0] == ["tt"] + ["655.1", vicm] * 3
+    assert rows[1] == ["slow"] + ["700", "0.85"] * 3
+
+
+def test_wake_up_missing_at_a_corner_fails():
+    with pytest.raises(DataError, match="the wakeup row has no value at fast_hot_high"):
+        datasheet.wake_picks(wake_values(612.4, 655.1), ["tt", "slow", "fast_hot_high"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_wake_text_names_the_slowest_corner(order):
+    values = wake_values(612.4, 655.1)
+    values[2].value, values[5].value, values[8].value = 900.0, 300.0, 4.5
+    picks = datasheet.wake_picks(values[::order], ["tt", "slow"])
+    config = datasheet.load(datasheet.CONFIG)
+    conditions = {corner["name"]: corner for corner in config["corner"]}
+    words = " ".join(datasheet.wake_text(picks, {"wakeup": 5e-6, "wakeup_short": 20e-9}, ["tt", "slow"],
+                                         config, conditions, "extracted core"))
+    assert ("The slowest wake-up after 5 us of power-down is 900 ns, at slow (ss, 1.62 V, 125 C, res and "
+            "cap high) with the source common mode at 0.85 V, and the wakeup row allows at most 1000 ns") in words
+    assert "after a pd pulse of 20 ns is 655.1 ns, at tt" in words
+    assert "at most 655.1 mV from the amplifier's own, at tt with the source common mode at 0.95 V" in words
+
+
+@pytest.mark.parametrize("order", [["tt", "slow", "fast"], ["fast", "slow", "tt"]])
+def test_wake_corners_are_tt_and_the_slowest(order):
+    figures = {"tt": 612.0, "slow": 720.0, "fast": 480.0}
+    values = [datasheet.Value("wakeup", f"{name} vicm=0.85", figures[name], "ns") for name in order]
+    assert datasheet.wake_corners(values) == ["tt", "slow"]
+    figures["tt"] = 800.0
+    values = [datasheet.Value("wakeup", f"{name} vicm=0.85", figures[name], "ns") for name in order]
+    assert datasheet.wake_corners(values) == ["tt"]
+
+
+def test_release_names_from_the_post_command():
+    config = datasheet.load(datasheet.CONFIG)
+    assert datasheet.release_names(config) == ["ramp", "long", "short"]
+    assert datasheet.release_of(config, "wakeup") == "long"
+    assert datasheet.release_of(config, "wakeup_short") == "short"
+    with pytest.raises(DataError, match="wakeup_ramp reads wake.ramp_err_mv, not a wake-up time"):
+        datasheet.release_of(config, "wakeup_ramp")
+    for bench in config["bench"]:
+        if bench["name"] == "wake":
+            bench["post"] += " --band 2m"
+    with pytest.raises(DataError, match="repeats eupnea.wake with --names alone"):
+        datasheet.release_names(config)
+
+
+TAU = 100e-9
+CM_TAU = 50e-9
+# pd as the wake testbench drives it: through the supply ramp to 3 us, 4.5 us to 9.5 us, and 20 ns from 11 us
+PD_EDGES = [(0.5e-6, 3.0005e-6), (4.5005e-6, 9.5005e-6), (11.0005e-6, 11.0205e-6)]
+STEPS = [0.5, 0.5, 0.05]
+
+
+def write_wake(path, edges=PD_EDGES):
+    time = np.linspace(0, 12.5e-6, 25001)
+    pin = np.interp(time, [0, 1e-6], [0, 1.8])
+    output = np.full_like(time, -0.4 + STEPS[0])
+    common = np.full_like(time, 0.9)
+    # the outputs answer pd 10 ns late, so that the final window before each rising edge sees no jump
+    for (rise, fall), step in zip(edges, STEPS):
+        held = (time > rise + 10e-9) & (time <= fall)
+        after = time > fall
+        if rise > 1e-6:
+            pin[(time > rise) & (time <= fall)] = 1.8
+        pin[after] = 0.0
+        output[held] = -0.4 + step
+        output[after] = -0.4 + step * np.exp(-(time[after] - fall) / TAU)
+        common[after] = 0.9 + 0.05 * np.exp(-(time[after] - fall) / CM_TAU)
+    np.savetxt(path, np.column_stack([time, output, time, common, time, pin]), fmt="% .10e")
+    return path
+
+
+def test_releases_of_a_known_wake_up(tmp_path):
+    found = datasheet.releases(write_wake(tmp_path / "wake.txt"), ["ramp", "long", "short"])
+    # the output enters 1.2 mV after TAU ln(step / 1.2 mV), the common mode 5 mV after CM_TAU ln 10
+    assert found["long"].wake_ns == pytest.approx(TAU * np.log(0.5 / 1.2e-3) * 1e9, rel=1e-3)
+    assert found["short"].wake_ns == pytest.approx(TAU * np.log(0.05 / 1.2e-3) * 1e9, rel=1e-3)
+    assert found["long"].held == pytest.approx(5e-6, rel=1e-4)
+    assert found["short"].held == pytest.approx(20e-9, rel=1e-3)
+    assert found["long"].end == pytest.approx(1.5e-6, rel=1e-4)
+    long = found["long"]
+    assert -long.time[0] == pytest.approx(9.5005e-6, abs=0.5e-9)
+    assert np.interp(-1e-9, long.time, long.output) == pytest.approx(0.1)
+    assert np.interp(TAU, long.time, long.output) == pytest.approx(-0.4 + 0.5 * np.exp(-1), rel=5e-3)
+
+
+def test_wake_file_with_a_release_too_few_fails(tmp_path):
+    path = write_wake(tmp_path / "wake.txt", PD_EDGES[:2])
+    with pytest.raises(DataError, match="2 releases of pd, expected 3"):
+        datasheet.releases(path, ["ramp", "long", "short"])
+
+
+def test_missing_or_garbled_wake_file_fails(tmp_path):
+    with pytest.raises(DataError, match="no such file"):
+        datasheet.releases(tmp_path / "wake.txt", ["ramp", "long", "short"])
+    path = write_wake(tmp_path / "wake.txt")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:100] + [lines[100][:30]] + lines[101:]) + "\n")
+    with pytest.raises(DataError, match="line 101"):
+        datasheet.releases(path, ["ramp", "long", "short"])
+
+
+def test_release_without_a_wake_up_time_fails(tmp_path):
+    found = datasheet.releases(write_wake(tmp_path / "wake.txt"), ["ramp", "long", "short"])
+    found["long"].wake_ns = None
+    with pytest.raises(DataError, match="no wake-up time after the release long"):
+        datasheet.released(found, "long", tmp_path / "wake.txt")
+
+
+def test_wake_up_must_match_the_run(tmp_path):
+    found = datasheet.releases(write_wake(tmp_path / "wake.txt"), ["ramp", "long", "short"])["long"]
+    datasheet.check_wake(found, datasheet.Value("wakeup", "tt vicm=0.85", found.wake_ns * 1.0005, "ns"), "wake.txt")
+    with pytest.raises(DataError, match="but the run judged wakeup at 1206 ns"):
+        datasheet.check_wake(found, datasheet.Value("wakeup", "tt vicm=0.85", 2 * found.wake_ns, "ns"), "wake.txt")
+
+
+def test_wake_up_plot_is_small(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "PLOTS", tmp_path / "plots")
+    found = datasheet.releases(write_wake(tmp_path / "wake.txt"), ["ramp", "long", "short"])
+    path = datasheet.plot_wake({"tt vicm=0.85": found["long"], "slow vicm=0.95": found["short"]},
+                               "extracted core, synthetic")
+    assert path == tmp_path / "plots" / "wakeup.png"
+    assert 0 < path.stat().st_size <= datasheet.PLOT_BYTES
+
+
+@pytest.mark.parametrize("seconds, text", [(5e-6, "5 us"), (2.5e-6, "2.5 us"), (20e-9, "20 ns")])
+def test_duration_text(seconds, text):
+    assert datasheet.duration_text(seconds) == text
