@@ -17,14 +17,14 @@ resistive detector and a five-transistor OTA.
     inm --Rin 4k----+-- vip  | MC1 MC2 |------| Cc, Rz  | outm ---+-- 2 pF
                     |        +---------+ vo1p +---------+         |
                     +------------------ Rf 16k ------------------+
-                            vbn vbp                 ^ vcmfb
-    ibias --[ bias ]                                |
-                          [ cmfb: RCM, CCM, 5T OTA ]+ <- outp, outm, vocm
+                            vbn vbp  pd pdb         ^ vcmfb
+    ibias --[ bias ]--+                             |
+    pd ------[ inv ]--+   [ cmfb: RCM, CCM, 5T OTA ]+ <- outp, outm, vocm
 
 The IP is the subcircuit eupnea_drive. It contains the drawn core ed_core (both stages and
-the output common-mode loop), the bias block ed_bias and the resistor network ed_rnet,
-which is one 4 kOhm res_high_po unit for each Rin and four in series for each Rf. The 2 pF
-loads in the diagram are the ADC's and are not part of the IP.
+the output common-mode loop), the bias block ed_bias with the inverter for the pd pin, and
+the resistor network ed_rnet, which is one 4 kOhm res_high_po unit for each Rin and four in
+series for each Rf. The 2 pF loads in the diagram are the ADC's and are not part of the IP.
 
 Pins
 ----
@@ -66,6 +66,11 @@ Pins
      - input
      - 20 uA into the pin
      - Bias current, sunk into an NMOS diode to vss
+   * - pd
+     - input
+     - CMOS levels of vdd
+     - Power-down, active high. Its level alone sets the mode, with no logic and no clock
+       in the IP.
 
 The gain is inverting from inp to outp. With the 50 Ohm source the differential gain is
 -Rf/(Rin + 50 Ohm), or -3.95, before the loop-gain error.
@@ -117,7 +122,8 @@ The Source column says what was simulated:
   schematic ed_bias and ed_rnet. Every testbench around eupnea_drive sees it.
 - schematic: the core composed from its xschem leaves with their estimated wire loads.
   cm1, cm2, headroom and stage_ac are built this way, because they probe nodes inside
-  the core.
+  the core. The rnet testbench holds the resistor network ed_rnet alone, which is a
+  schematic cell.
 - model: the Python model of the amplifier, with its parameters from block simulations of
   the extracted core at the same corner.
 
@@ -142,12 +148,17 @@ where it is worst, and each also as a voltage at the output for the full 1.2 V s
 gain error, noise and settling error come from the model (python/eupnea/model.py) with the
 parameters that the model bench measured at each corner. The offset comes from the
 fixed-seed mismatch samples of the idle testbench on the extracted core, turned into a
-3 sigma output offset by the model.
+3 sigma output offset by the model, and the resistor mismatch from the fixed-seed samples
+of the rnet testbench.
 
 - Gain error is the closed-loop gain against -4, split into its causes. The finite loop
-  gain uses the loaded open-loop gain of the aol testbench. The resistor ratio is the drawn
-  ratio of Rf to Rin at the corner, with no mismatch. The source term is the 50 Ohm source,
+  gain uses the loaded open-loop gain of the aol testbench. The drawn resistor ratio is the
+  ratio of Rf to Rin at the corner with no mismatch. The source term is the 50 Ohm source,
   which adds to Rin and so lowers the gain by about 1.2% at nominal resistance, by design.
+  The drawn total is the model's closed-loop gain with all three, against -4. The resistor
+  mismatch is the spread of the network gain -Rf/(Rin + 50 Ohm) over the mismatch samples
+  of the gain_network row, given as sigma and as 3 sigma relative to the mean. The last
+  line adds 3 sigma of it either way to the drawn total.
 - Offset is 3 sigma of the amplifier's input offset, over the feedback factor at the
   output, and over the closed-loop gain at the input pins.
 - Noise is the input-referred spectrum with the resistors and the source, integrated over
@@ -224,6 +235,106 @@ to 1.6 Vppd at tt and slow, at the bench's load and source. A larger step slews 
 .. image:: plots/model_step_size.png
    :alt: model settling time against step size
 
+Power-down
+----------
+
+The pd pin turns the whole IP off. It is a CMOS input on the vdd supply and is active
+high. An inverter in ed_bias makes pdb, and both pd and pdb go to the core. No logic and no
+clock are involved, so the mode follows the level of the pin at any time, and pd must be
+held low for normal operation.
+
+While pd is high, the switches below open the bias path or hold a node at a rail:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 36 12 24
+
+   * - Node
+     - With pd high
+     - Switch
+     - Cell
+     - Devices turned off
+   * - ibias pin
+     - open
+     - MSI (nfet_01v8_lvt, gate pdb), between the pin and the node of MB1's drain and gate,
+       which is also the end of RF
+     - ed_bias
+     - the current from the system's bias source
+   * - vbn
+     - vss
+     - MDN (nfet_01v8, gate pd)
+     - ed_bias
+     - M0, MA5, MB2
+   * - vbp
+     - vdd
+     - MUP (pfet_01v8, gate pdb)
+     - ed_bias
+     - M3, M4, M5, MB3
+   * - vo1p, vo1m
+     - vdd
+     - MU1, MU2 (pfet_01v8, gate pdb)
+     - ed_stage1
+     - M11, M13, MC1, MC2
+   * - OTA supply
+     - open
+     - MH (pfet_01v8 header, gate pd), between vdd and the sources of the OTA mirror MA3
+       and MA4
+     - ed_cmfb
+     - the OTA
+   * - vcmfb
+     - vss
+     - MD (nfet_01v8, gate pd)
+     - ed_cmfb
+     - M12, M14
+
+The ibias switch sits on the pin side of RF. A switch in MB1's drain alone would leave RF
+carrying the bias current from the pin into the vbn pull-down. The OTA has its own header
+because pulling vcmfb low does not stop it. MA2 would conduct backwards from vocm, and
+current would flow from vdd through the mirror into the pull-down. The vo1 pull-ups keep
+the first-stage outputs from floating. MSI and MH conduct in normal operation, so the
+headroom row includes them.
+
+With M11, M13, M12 and M14 all off, the outputs are high-impedance. The feedback network
+then holds each output near the voltage of its source, outp through Rf and Rin towards the
+source at inp and outm towards the source at inm. Leakage of the off output devices pulls
+them away from it a little. The pd testbench holds the inputs at the static levels
+that give -0.4 V at the output in normal operation.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin power-down
+   :end-before: .. end power-down
+
+Wake-up
+~~~~~~~
+
+The wake-up time runs from the falling edge of pd until the differential output stays
+within 1.2 mV (0.1% of the 1.2 Vppd full scale) of its final value and the output common
+mode stays within 5 mV of vocm. The input is static and sets -0.4 V at the output, and the
+final value is the mean of the last 100 ns before pd rises again. A time is given only when
+that final state is within 20 mV of the amplifier's own, because an output stuck at a rail
+would also stop moving.
+
+The wake testbench releases pd three times in one transient at both source common modes:
+after pd has been held high through the supply ramp, after a long power-down, and after a
+short pd pulse from normal operation. The wakeup and wakeup_short rows judge the time after
+the second and third release. After the supply ramp the wakeup_ramp row judges the final
+state.
+
+The wake-up time is mostly that of vbn. Once MSI closes, the bias current must charge CF and the gates
+on vbn by one VGS, and vbn then settles with the time constant of RF and MB1. The rest of
+the amplifier follows, vbp through MB2 and the output common mode through the OTA. The order
+in which the switches let go does not change the final state. If vbn rises before vbp
+falls, the tail pulls vo1 low, MC1 and MC2 take the tail current and cut the pair off, and
+the first stage recovers through M3 and M4 as it does at power-up.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin wake-up
+   :end-before: .. end wake-up
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin wakeup-plot
+   :end-before: .. end wakeup-plot
+
 Layout
 ------
 
@@ -248,6 +359,7 @@ The tables, the run statement and the curves are written into datasheet_tables.r
 plots/ by ``make datasheet``, which runs scripts/datasheet.py on a finished sign-off run of
 both configurations (build/signoff/eupnea and build/signoff/ed_core). The script checks
 that the committed inputs of both runs match the commit it names (HEAD, or
-``make datasheet COMMIT=...``), that its own offset sigma and err_pct match the figures
-that signoff judged, and it stops with an error on a missing or garbled report, values
-file or run folder.
+``make datasheet COMMIT=...``). It also checks that the figures it computes again match
+those that signoff judged: the offset sigma, the 3 sigma range of the resistor network,
+err_pct, the power-down currents in the pd logs and the wake-up time of each plotted run
+folder. It stops with an error on a missing or garbled report, values file or run folder.
