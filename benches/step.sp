@@ -11,7 +11,8 @@
 vsp sp 0 pwl(0 {vicm-vstep/4} 100n {vicm-vstep/4} 101n {vicm+vstep/4} 400n {vicm+vstep/4} 401n {vicm-vstep/4})
 vsm sm 0 pwl(0 {vicm+vstep/4} 100n {vicm+vstep/4} 101n {vicm-vstep/4} 400n {vicm-vstep/4} 401n {vicm+vstep/4})
 
-.tran 0.05n 700n
+* The print step also caps the time step. 0.25 ns resolves the settling time to about 0.01 ns.
+.tran 0.25n 700n
 
 .control
 set num_threads=1
