@@ -23,7 +23,8 @@ rdm dm vim 50
 cl1 outp 0 {cload}
 cl2 outm 0 {cload}
 
-.tran 0.02n 300n
+* The print step also caps the time step. 0.1 ns resolves the slew rate to about 0.1%.
+.tran 0.1n 300n
 
 .control
 set num_threads=1
