@@ -14,7 +14,7 @@ vocm vocm 0 pwl(0 0 1u 0.9)
 vsp sp 0 {vicm+0.05}
 vsm sm 0 {vicm-0.05}
 
-.tran 2n 10u
+.tran 10n 10u
 
 .control
 set num_threads=1
