@@ -12,7 +12,7 @@ vsp sp 0 sin({vicm} {vpeak} 100k)
 vsm sm 0 sin({vicm} {-vpeak} 100k)
 
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13
-.tran 5n 40u
+.tran 10n 40u
 
 .control
 set num_threads=1
