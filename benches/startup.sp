@@ -17,7 +17,7 @@ rpd pdin pd 1k
 vsp sp 0 {vicm+0.05}
 vsm sm 0 {vicm-0.05}
 
-.tran 2n 10u
+.tran 10n 10u
 
 .control
 set num_threads=1
