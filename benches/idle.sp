@@ -12,7 +12,7 @@ vsm sm 0 {vicm}
 * currents from a transient, not from an operating point
 * The print step also caps the time step. 50 ns is enough at rest, because ngspice
 * still shortens the step wherever a node moves.
-.save i(vdd) i(vddo) v(outp) v(outm) v(xdut.vip) v(xdut.vim)
+.save i(vdd) i(vddo) i(vbsupply) i(vbias) v(outp) v(outm) v(xdut.vip) v(xdut.vim)
 .tran 50n 4u
 .meas tran idd_a avg i(vdd) from=3.5u to=4u
 .meas tran iddo_a avg i(vddo) from=3.5u to=4u

@@ -18,6 +18,7 @@ vsp sp 0 {vicm+0.05}
 vsm sm 0 {vicm-0.05}
 
 * leakage currents from a transient, not from an operating point
+.save i(vdd) i(vddo) i(vbsupply) i(vbias) v(outp) v(outm)
 .tran 10n 1u
 .meas tran idd_a avg i(vdd) from=0.5u to=1u
 .meas tran iddo_a avg i(vddo) from=0.5u to=1u

@@ -20,6 +20,8 @@ rpd pdin pd 1k
 vsp sp 0 {vicm+0.05}
 vsm sm 0 {vicm-0.05}
 
+* The common mode grazes its 5 mV band late in the wake-up at slow, so a step coarser than
+* 2 ns moves the wake-up time by tens of ns there.
 .tran 2n 12.5u
 
 .control
