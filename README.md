@@ -4,7 +4,8 @@ Eupnea-drive is a fully differential ADC driver for the voltage and thermal tele
 of a processor, built with the 1.8 V MOS devices of SKY130. It has a closed-loop gain of
 -4 and settles a 1.2 Vppd output step to 0.1% within 100 ns into 2 pF per side, from
 1.62 V to 1.98 V and -40 C to 125 C. The source common mode is 0.9 V within 50 mV, and
-VOCM (0.9 V) and a 20 uA bias current come from the system.
+VOCM (0.9 V) and a 20 uA bias current come from the system. A pd pin turns the whole IP
+off, down to a few nA at tt, and it wakes up in under 0.5 us.
 
 The amplifier is a two-stage Miller design. Its first stage holds its own common mode by
 replica bleed: MC1 and MC2 take the first-stage outputs on their gates and return current
@@ -23,26 +24,28 @@ supply do, and the cascodes take up the rest of the window below vo1.
  inm --Rin 4k----+-- vip  | MC1 MC2 |------| Cc, Rz  | outm ---+-- 2 pF
                  |        +---------+ vo1p +---------+         |
                  +------------------ Rf 16k ------------------+
-                         vbn vbp                 ^ vcmfb
- ibias --[ bias ]                                |
-                       [ cmfb: RCM, CCM, 5T OTA ]+ <- outp, outm, vocm
+                         vbn vbp  pd pdb         ^ vcmfb
+ ibias --[ bias ]--+                             |
+ pd ------[ inv ]--+   [ cmfb: RCM, CCM, 5T OTA ]+ <- outp, outm, vocm
 ```
 
 ## Results
 
-The figures below come from the run of `bash .ci/run` in a fresh clone of commit 33f2881
+The figures below come from the run of `bash .ci/run` in a fresh clone of commit 79c9419
 on 2026-12-25 (`signoff run` on both configurations, whose tables are
 build/signoff/eupnea/spec/table.md and build/signoff/ed_core/spec/table.md); both ended
-SIGNOFF PASS. Each row is the worst case over the ten corners of the sign-off
-configuration (the locked tt, slow, fast and slow_cold, and six crossings where an earlier
-run had missed: sf_hot, fs_hot, fast_hot, fs_cold, fast_high_passives and
-slow_high_supply), at the source common modes the row names.
+SIGNOFF PASS, and the run took 415 s on 8 cores. Each row is the worst case over the
+eleven corners of the sign-off configuration (the locked tt, slow, fast and slow_cold, six
+crossings where an earlier run had missed: sf_hot, fs_hot, fast_hot, fs_cold,
+fast_high_passives and slow_high_supply, and fast_hot_high, ff at 1.98 V and 125 C with
+res and cap low, for leakage), at the source common modes the row names.
 
 The Source column says what was simulated. "Extracted" means the drawn core with its
 extracted wiring capacitance, inside the schematic bias block and resistor network; the
-testbenches around eupnea_drive (step, loop, aol, idle, noise, startup, thd, model) all see
-it. "Schematic" means cm1, cm2, headroom and stage_ac, which compose the core from its
-xschem leaves, with wire-load estimates taken from the extraction. "Model" is the Python
+testbenches around eupnea_drive (step, loop, aol, idle, noise, startup, thd, model, pd,
+wake) all see it. "Schematic" means cm1, cm2, headroom and stage_ac, which compose the core from its
+xschem leaves, with wire-load estimates taken from the extraction, and rnet, which
+simulates the resistor network alone. "Model" is the Python
 model of python/eupnea/model.py, with its parameters measured on the extracted core at the
 same corner.
 
@@ -51,24 +54,31 @@ same corner.
 | function_tt: gain from the settled step, tt | -4.2 to -3.8 V/V | -3.948 | tt | extracted | met |
 | function: gain, source common mode 0.85 V and 0.95 V | -4.2 to -3.8 V/V | -3.938 | fast_hot, 0.85 V | extracted | met |
 | settling: 0.1% of a 1.2 Vppd step, both edges | 100 ns or less | 51.6 ns | sf_hot, 0.95 V | extracted | met |
-| pm_differential: differential loop phase margin | 55 deg or more | 66.0 deg | fs_cold, 0.85 V | extracted | met |
-| pm_cm_first: first-stage common-mode loop | 45 deg or more | 78.1 deg | fast_hot | schematic | met |
-| pm_cm_output: output common-mode loop | 45 deg or more | 61.8 deg | fs_cold | schematic | met |
-| startup: 1 us supply ramp to within 1 mV | 5 us or less | 1.19 us | fs_hot | extracted | met |
-| dc_gain: loaded open-loop DC gain | 60 dB or more | 66.1 dB | fs_hot, 0.85 V | extracted | met |
-| iq_output: M11 and M13, 30 mismatch samples a corner | 480 to 720 uA | 543.1 uA | slow_cold, sample 13 | extracted | met |
+| pm_differential: differential loop phase margin | 55 deg or more | 65.9 deg | fs_cold, 0.85 V | extracted | met |
+| pm_cm_first: first-stage common-mode loop | 45 deg or more | 78.9 deg | fast_hot_high | schematic | met |
+| pm_cm_output: output common-mode loop | 45 deg or more | 61.1 deg | fs_cold | schematic | met |
+| startup: 1 us supply ramp to within 1 mV | 5 us or less | 1.26 us | slow_cold | extracted | met |
+| dc_gain: loaded open-loop DC gain | 60 dB or more | 66.0 dB | fs_hot, 0.85 V | extracted | met |
+| iq_output: M11 and M13, 30 mismatch samples a corner | 480 to 720 uA | 531.8 uA | slow_cold, sample 24 | extracted | met |
 | noise: input-referred at 1 MHz, 125 C | 25 nV/rtHz or less | 20.0 nV/rtHz | sf_hot | extracted | met |
 | supply_current: tt, 1.8 V, 27 C | 1.8 mA or less | 1.03 mA | tt | extracted | met |
-| model_settling: model against transistors on 0.1% settling | 15% or less | 7.99% (model 25.2 ns, transistors 27.3 ns) | fast_hot | model and extracted | met |
-| thd (stretch): 1.2 Vppd, 100 kHz, slow | -70 dBc or better | -91.1 dBc | slow | extracted | met |
-| offset_sigma (stretch): 30 mismatch samples | 2 mV or less | 1.28 mV | tt | extracted | met |
-| headroom (project): least VDS - VDSAT in idle and the step | 50 mV or more | 65.8 mV | slow_cold, 0.85 V | schematic | met |
+| model_settling: model against transistors on 0.1% settling | 15% or less | 8.20% (model 25.0 ns, transistors 27.3 ns) | fast_hot | model and extracted | met |
+| thd (stretch): 1.2 Vppd, 100 kHz, slow | -70 dBc or better | -91.0 dBc | slow | extracted | met |
+| offset_sigma (stretch): 30 mismatch samples | 2 mV or less | 1.52 mV | tt | extracted | met |
+| headroom (project): least VDS - VDSAT in idle and the step, and VDSAT - VDS of the two conducting power-down switches | 50 mV or more | 65.2 mV | slow_cold, 0.85 V | schematic | met |
 | startup_state (project): final state after power-up | 20 mV or less | 6.2 mV | fs_cold | extracted | met |
-| cm_error_idle (project): output common mode at rest | 5 mV either way | 3.41 mV | slow_cold, 0.95 V | extracted | met |
-| cm_error_step (project): output common mode 100 ns after each edge | 5 mV either way | 3.45 mV | slow_cold, 0.95 V | extracted | met |
+| cm_error_idle (project): output common mode at rest | 5 mV either way | 3.89 mV | slow_cold, 0.95 V | extracted | met |
+| cm_error_step (project): output common mode 100 ns after each edge | 5 mV either way | 3.94 mV | slow_cold, 0.95 V | extracted | met |
 | stage1_gain (project): loaded first-stage gain, slow and fast | 48 dB or more | 49.5 dB | slow | schematic | met |
 | stage2_gain (project): loaded output-stage gain, slow and fast | 18 dB or more | 24.9 dB | slow | schematic | met |
-| ed_core settling: the same row in the drawn core's own configuration | 100 ns or less | 50.1 ns | slow, 0.95 V | extracted | met |
+| gain_network (project): -Rf/(Rin + 50 Ohm), 3 sigma about the mean of 30 mismatch samples | -4.2 to -3.8 V/V | -4.008 to -3.908 | tt | schematic | met |
+| pd_current_tt (project): vdd, vddo and ibias with pd high, tt | 1 uA or less | 0.0037 uA | tt | extracted | met |
+| pd_current (project): the same at every corner | 15 uA or less | 11.1 uA | fs_hot | extracted | met |
+| ibias_pd (project): current into the ibias pin with pd high | 0.1 uA or less | 0.0015 uA | sf_hot | extracted | met |
+| wakeup (project): after 5 us of power-down | 1 us or less | 399 ns | sf_hot, 0.95 V | extracted | met |
+| wakeup_short (project): after a 20 ns pd pulse | 1 us or less | 457 ns | slow_cold, 0.95 V | extracted | met |
+| wakeup_ramp (project): pd high through the supply ramp, final state | 20 mV or less | 6.2 mV | fs_cold, 0.85 V | extracted | met |
+| ed_core settling: the same row in the drawn core's own configuration | 100 ns or less | 50.2 ns | slow, 0.95 V | extracted | met |
 
 The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum,
 the error budget at the worst corner, the area of the drawn core and the main curves, all
@@ -78,18 +88,19 @@ doc/model_sweeps.rst.
 
 signoff labels the rows of the first table "met on the schematic", because ed_bias and
 ed_rnet are not drawn. ed_core passes DRC with zero errors, matches LVS and extracts
-1530 fF of wiring capacitance.
+1633 fF of wiring capacitance.
 
 The three rows that the specification wants on the extracted core moved by a few
-percent against the schematic. We ran step, loop and aol with `signoff sim --schematic`
-at each corner, on a copy of signoff/eupnea.toml whose ed_core schematic lists the leaves
-with their wire-load estimates (build/netlist/) in place of the ones LVS reads.
+percent against the schematic. We ran them with `signoff run --only spec --items=ROW` at
+commit 57d97d0 (the circuit of 79c9419), on a copy of signoff/eupnea.toml whose ed_core
+schematic lists the leaves with their wire-load estimates (build/netlist/) in place of the
+layout.
 
 | Row | Schematic, worst | Extracted, worst |
 |---|---|---|
-| settling | 48.7 ns (sf_hot) | 51.6 ns (sf_hot) |
-| pm_differential | 67.8 deg (fs_cold) | 66.0 deg (fs_cold) |
-| dc_gain | 66.9 dB (fs_hot) | 66.1 dB (fs_hot) |
+| settling | 48.0 ns (sf_hot) | 51.6 ns (sf_hot) |
+| pm_differential | 66.2 deg (fs_cold) | 65.9 deg (fs_cold) |
+| dc_gain | 66.9 dB (fs_hot) | 66.0 dB (fs_hot) |
 
 ngspice reaches the operating point of the AC testbenches only through its transient
 fallback, which signoff notes for the loop bench. At fast the fallback's operating point
@@ -110,6 +121,7 @@ prints.
 | outp, outm | output | to the ADC's sampling capacitors, 2 pF per side |
 | vocm | input | output common-mode reference, 0.9 V |
 | ibias | input | 20 uA sunk into the bias diode |
+| pd | input | power-down, active high, CMOS levels of vdd |
 
 The closed loop is inverting from inp to outp: inp drives vim through Rin, and Rf closes
 outp back to vim.
@@ -120,14 +132,46 @@ outp back to vim.
 |---|---|---|
 | eupnea_drive | SPICE, spice/eupnea_drive.spice | ed_core, ed_bias, ed_rnet |
 | ed_core | SPICE, spice/ed_core.spice; drawn, layout/ed_core.tcl | ed_stage1, ed_stage2, ed_cmfb, and the ties from vo1 to the MC gates |
-| ed_stage1 | xschem | pair M1, M2 with cascodes M1c, M2c (nfet_01v8_lvt), tail M0, loads M3, M4, bleed MC1, MC2, cascode bias M5, M6 on the tail node |
+| ed_stage1 | xschem | pair M1, M2 with cascodes M1c, M2c (nfet_01v8_lvt), tail M0, loads M3, M4, bleed MC1, MC2, cascode bias M5, M6 on the tail node, vo1 pull-ups MU1, MU2 |
 | ed_stage2 | xschem | M11, M13 (pfet_01v8_lvt), degenerated loads M12, M14, Cc and Rz each side |
-| ed_cmfb | xschem | RCM and CCM each side, 5T OTA, series R and C from vcmfb to vss |
-| ed_bias | xschem | bias diode with an RC filter, vbp mirror |
+| ed_cmfb | xschem | RCM and CCM each side, 5T OTA with its header MH, series R and C from vcmfb to vss, vcmfb pull-down MD |
+| ed_bias | xschem | bias diode with an RC filter, vbp mirror, pd inverter, pin switch MSI, vbn and vbp clamps |
 | ed_rnet | xschem | Rin and Rf from one 4 kOhm res_high_po unit; it also has a vss port for the resistor bodies |
 
 Each device carries the reason for its size beside it in the schematic. Resistors are
 res_high_po and capacitors cap_mim_m3_1.
+
+## Power-down
+
+With pd high the IP draws nothing from the system's bias source and almost nothing from
+its supplies. An inverter in ed_bias makes pdb, and the level of the pin alone sets the
+mode, with no logic or clock.
+
+| Node | In power-down | Switch |
+|---|---|---|
+| ibias pin | open | MSI, nfet_01v8_lvt W 8 L 0.5, gate pdb, between the pin and the node vbd of MB1's drain and gate and RF |
+| vbn | vss | MDN, gate pd |
+| vbp | vdd | MUP, gate pdb |
+| vo1p, vo1m | vdd | MU1, MU2, gate pdb |
+| OTA mirror sources | open from vdd | MH, pfet_01v8 W 40 L 0.25, gate pd |
+| vcmfb | vss | MD, gate pd |
+
+The outputs are then high-impedance, and the feedback network holds each one near its
+source voltage. Leakage of M11 and M13 lifts them a little where the PMOS devices are
+fast and hot: in the run named under Results the outputs rested between 0.857 V and
+1.074 V, and the IP drew 0.0037 uA at tt and at most 11.1 uA (fs_hot), almost all of it at
+vddo. The wake-up time runs from pd falling until the differential output stays within
+1.2 mV of its final value and the common mode within 5 mV of vocm. It was at most 399 ns
+after 5 us of power-down and 457 ns after a 20 ns pulse, at every corner and both source
+common modes (extracted core). A pd edge in the middle of an output step was run once
+outside CI (doc/pd_midstep.rst): the outputs stay inside the rails and wake up normally.
+
+![wake-up](doc/plots/wakeup.png)
+
+The pin switch is lvt because its source sits at VGS(MB1) with 0.7 V of body bias, where a
+regular-Vt switch saturates below 20 uA at slow_cold. Every testbench therefore feeds ibias
+from a pfet_01v8 1:1 mirror on vdd (benches/bias_source.spice), as a system would, rather
+than from an ideal source that would hide a pin that runs out of compliance.
 
 ## Layout
 
@@ -143,7 +187,7 @@ the OTA pair and the OTA mirror, each interdigitated with dummies. The power-dow
 have small rows of their own beside the nodes they hold: the vo1 pull-ups MU1 and MU2 under
 the load row, the OTA header MH above the OTA mirror and the vcmfb pull-down MD under the
 OTA pair. The Miller RC, the detector and the degeneration resistors are mirrored about
-the cell's axis, and the vcmfb RC sits below. The drawn core measures 20308 um2
+the cell's axis, and the vcmfb RC sits below. The drawn core measures 23825 um2
 (ed_core.area_um2 in the run named under Results), with zero DRC errors and an LVS match.
 
 ## Building and testing
@@ -175,6 +219,13 @@ While designing, run one bench at one corner:
 signoff sim signoff/eupnea.toml step --corner tt
 ```
 
+The testbench of a pd edge in the middle of an output step runs outside CI, from its own
+configuration:
+
+```
+signoff sim benches/outside.toml pd_midstep --corner tt --samples 0
+```
+
 ## Files
 
 | Folder | Contents |
@@ -183,8 +234,8 @@ signoff sim signoff/eupnea.toml step --corner tt
 | spice/ | ed_core and eupnea_drive |
 | layout/ | the Magic script of ed_core and the KLayout script of its picture |
 | benches/ | ngspice testbenches, one per bench, and their shared fixtures |
-| python/eupnea/ | extractors for settling, phase margin (Tian's method), loaded open-loop gain and THD, the behavioural model with its loop fit, and the model bench |
+| python/eupnea/ | extractors for settling, phase margin (Tian's method), loaded open-loop gain, THD and wake-up, the behavioural model with its loop fit, and the model bench |
 | signoff/ | the configurations (eupnea for the whole circuit, ed_core for the drawn core), copies of the locked limits, and the pending list |
-| tests/ | unit tests, with their own decks in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | unit tests, with their own decks and a run log in tests/cases/, and the planted faults in tests/faults/ |
 | scripts/ | the runs outside CI (crossings, Rz sweep, model sweeps) and the datasheet's generator |
 | doc/ | the datasheet, the model, the design review, the records of the runs outside CI, and the design failures in doc/failures/ |
