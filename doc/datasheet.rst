@@ -320,12 +320,12 @@ short pd pulse from normal operation. The wakeup and wakeup_short rows judge the
 the second and third release. After the supply ramp the wakeup_ramp row judges the final
 state.
 
-The wake-up time is mostly that of vbn. Once MSI closes, the bias current must charge CF and the gates
-on vbn by one VGS, and vbn then settles with the time constant of RF and MB1. The rest of
-the amplifier follows, vbp through MB2 and the output common mode through the OTA. The order
-in which the switches let go does not change the final state. If vbn rises before vbp
-falls, the tail pulls vo1 low, MC1 and MC2 take the tail current and cut the pair off, and
-the first stage recovers through M3 and M4 as it does at power-up.
+The wake-up starts with the bias. Once MSI closes, the bias current charges CF and the
+gates on vbn, vbp follows through MB2, and vo1 stays near vdd until vbp has come down. In a
+copy of the wake testbench that also saves vbn, vbp and vo1p (schematic, ``signoff sim`` at
+slow_cold with a 0.95 V source common mode) the outputs began to move about 150 ns after the
+release and settled about 200 ns later. vbn itself took about 460 ns to come within 0.1% of
+its final value, so the closed loop settles well before the bias is exact.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin wake-up
