@@ -223,13 +223,14 @@ def small_voltage(volts):
     return f"{volts * 1e6:.3g} uV"
 
 
-def limit_text(spec):
+def limit_text(spec, with_unit=False):
+    unit = f" {spec['unit']}" if with_unit and spec.get("unit") else ""
     low, high = spec.get("min"), spec.get("max")
     if low is not None and high is not None:
-        return f"{number(low)} to {number(high)}"
+        return f"{number(low)} to {number(high)}{unit}"
     if high is not None:
-        return f"{number(high)} or less"
-    return f"{number(low)} or more"
+        return f"{number(high)}{unit} or less"
+    return f"{number(low)}{unit} or more"
 
 
 def status_text(status):
@@ -645,16 +646,6 @@ def row_figure(config, row, bench):
     return match.group(1)
 
 
-def limit_words(spec):
-    unit = f" {spec['unit']}" if spec.get("unit") else ""
-    low, high = spec.get("min"), spec.get("max")
-    if low is not None and high is not None:
-        return f"{number(low)} to {number(high)}{unit}"
-    if high is not None:
-        return f"at most {number(high)}{unit}"
-    return f"at least {number(low)}{unit}"
-
-
 def every_corner(values, row, names):
     """Each corner's worst value of ROW, which must have one at every corner of NAMES."""
     found = by_corner(values, row)
@@ -708,15 +699,16 @@ def power_down_text(leakages, typical, config, conditions, source):
     highest = max(leakages, key=lambda item: item.total)
     pin = max(leakages, key=lambda item: item.ibias)
     levels = [level for item in leakages for level in (item.outp, item.outm)]
+    limits = {row: limit_text(row_spec(config, row), with_unit=True)
+              for row in ("pd_current", "pd_current_tt", "ibias_pd")}
     words = (f"The table gives the current of each pin with pd high, from the pd testbench ({source}) at "
              f"every corner, and the level at which each output rests. The IP draws at most "
              f"{number(highest.total)} uA in power-down, at {highest.corner} "
              f"({describe(conditions[highest.corner])}), and the pd_current row allows "
-             f"{limit_words(row_spec(config, 'pd_current'))}. At tt it draws {number(typical.value)} uA "
-             f"(pd_current_tt, {limit_words(row_spec(config, 'pd_current_tt'))}). The ibias pin takes at "
-             f"most {number(pin.ibias)} uA, at {pin.corner} (ibias_pd, "
-             f"{limit_words(row_spec(config, 'ibias_pd'))}). The outputs rest between {min(levels):.3f} V "
-             f"and {max(levels):.3f} V.")
+             f"{limits['pd_current']}. At tt it draws {number(typical.value)} uA "
+             f"(pd_current_tt, {limits['pd_current_tt']}). The ibias pin takes at most "
+             f"{number(pin.ibias)} uA, at {pin.corner} (ibias_pd, {limits['ibias_pd']}). The outputs "
+             f"rest between {min(levels):.3f} V and {max(levels):.3f} V.")
     return leakage_table(leakages) + paragraph(words)
 
 
@@ -762,13 +754,13 @@ def wake_text(picks, held, names, config, conditions, source):
         words.append(f"The slowest wake-up {what} is {number(place.value)} ns, at {corner} "
                      f"({describe(conditions[corner])}) with the source common mode at "
                      f"{common_mode(place):g} V, and the {row} row allows "
-                     f"{limit_words(row_spec(config, row))}.")
+                     f"{limit_text(row_spec(config, row), with_unit=True)}.")
     corner, _ = worst({name: value.value for name, value in picks["wakeup_ramp"].items()})
     place = picks["wakeup_ramp"][corner]
     words.append(f"With pd held high through the supply ramp, the state after the release is at most "
                  f"{number(place.value)} mV from the amplifier's own, at {corner} with the source common "
                  f"mode at {common_mode(place):g} V (wakeup_ramp, "
-                 f"{limit_words(row_spec(config, 'wakeup_ramp'))}).")
+                 f"{limit_text(row_spec(config, 'wakeup_ramp'), with_unit=True)}).")
     words.append(f"Every figure comes from the wake testbench ({source}).")
     return wake_table(picks, names) + paragraph(" ".join(words))
 

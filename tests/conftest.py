@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 # The machine is shared and the small solves here gain nothing from BLAS threads,
@@ -25,6 +26,28 @@ def kit_models(corner="tt"):
     if not root or not library.is_file():
         pytest.fail(f"no combined sky130A model library under PDK_ROOT ({root})")
     return f".lib {library} {corner}\n"
+
+
+def run_bench_on_stand_in(folder, bench, stand_in):
+    """Run benches/BENCH.sp in FOLDER with STAND_IN as its cells; return the log and the printed figures."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    for name in (f"{bench}.sp", "dut.spice", "bias_source.spice"):
+        shutil.copy(ROOT / "benches" / name, folder)
+    (folder / "cells.spice").write_text(kit_models() + stand_in)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.e]+)\s*$", done.stdout)}
+    return done.stdout + done.stderr, figures
+
+
+def write_wrdata(path, time, *vectors):
+    """A wrdata file of real VECTORS, each after its own copy of TIME."""
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
+    return path
 
 
 def run_ngspice(deck, folder):

@@ -364,9 +364,9 @@ def test_power_down_text_names_the_worst_corner(tmp_path):
     typical = datasheet.Value("pd_current_tt", "tt", 0.042, "uA")
     words = " ".join(datasheet.power_down_text(leakages, typical, config, conditions, "extracted core"))
     assert "at most 7.034 uA in power-down, at fast_hot_high (ff, 1.98 V, 125 C" in words
-    assert "allows at most 15 uA" in words
-    assert "At tt it draws 0.042 uA (pd_current_tt, at most 1 uA)" in words
-    assert "at most 0.003 uA, at slow (ibias_pd, at most 0.1 uA)" in words
+    assert "allows 15 uA or less" in words
+    assert "At tt it draws 0.042 uA (pd_current_tt, 1 uA or less)" in words
+    assert "at most 0.003 uA, at slow (ibias_pd, 0.1 uA or less)" in words
     assert "between 0.852 V and 0.948 V" in words
 
 
@@ -431,7 +431,7 @@ def test_wake_text_names_the_slowest_corner(order):
     words = " ".join(datasheet.wake_text(picks, {"wakeup": 5e-6, "wakeup_short": 20e-9}, ["tt", "slow"],
                                          config, conditions, "extracted core"))
     assert ("The slowest wake-up after 5 us of power-down is 900 ns, at slow (ss, 1.62 V, 125 C, res and "
-            "cap high) with the source common mode at 0.85 V, and the wakeup row allows at most 1000 ns") in words
+            "cap high) with the source common mode at 0.85 V, and the wakeup row allows 1000 ns or less") in words
     assert "after a pd pulse of 20 ns is 655.1 ns, at tt" in words
     assert "at most 655.1 mV from the amplifier's own, at tt with the source common mode at 0.95 V" in words
 

@@ -1,13 +1,10 @@
 """The power-down bench reads the current that the system's bias mirror pushes into the ibias pin."""
 
-import re
-import shutil
-import subprocess
 import tomllib
 
 import pytest
 
-from conftest import ROOT, kit_models
+from conftest import ROOT, run_bench_on_stand_in
 
 # stand-ins for the amplifier, built from ideal elements for this test only
 OFF = """.subckt eupnea_drive vdd vddo vss inp inm outp outm vocm ibias pd
@@ -26,20 +23,8 @@ def limit(row):
     return next(spec["max"] for spec in config["spec"] if spec["name"] == row)
 
 
-def run_pd(tmp_path, stand_in):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    for name in ("pd.sp", "dut.spice", "bias_source.spice"):
-        shutil.copy(ROOT / "benches" / name, tmp_path)
-    (tmp_path / "cells.spice").write_text(kit_models() + stand_in)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "pd.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.e]+)", done.stdout)}
-    return done.stdout + done.stderr, figures
-
-
 def test_switched_off_stand_in_draws_its_leakage(tmp_path):
-    log, figures = run_pd(tmp_path, OFF)
+    log, figures = run_bench_on_stand_in(tmp_path, "pd", OFF)
     assert figures["vdd_pd_ua"] == pytest.approx(0.018, rel=0.01), log
     assert figures["vddo_pd_ua"] == pytest.approx(0.018, rel=0.01), log
     assert figures["ibias_pd_ua"] == pytest.approx(0.0018, rel=0.01), log
@@ -47,7 +32,7 @@ def test_switched_off_stand_in_draws_its_leakage(tmp_path):
 
 
 def test_pin_tied_to_ground_fails_both_rows(tmp_path):
-    log, figures = run_pd(tmp_path, PIN_TO_GROUND)
+    log, figures = run_bench_on_stand_in(tmp_path, "pd", PIN_TO_GROUND)
     assert figures["ibias_pd_ua"] == pytest.approx(20, rel=0.05), log
     assert figures["ibias_pd_ua"] > limit("ibias_pd")
     assert figures["pd_ua"] > limit("pd_current")

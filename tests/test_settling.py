@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import assert_clean_failure, figures
+from conftest import assert_clean_failure, figures, write_wrdata
 from eupnea.settling import settling
 from eupnea.wrdata import DataError
 
@@ -41,14 +41,6 @@ def grid(step=0.1e-9):
     # a slightly uneven time step, as the simulator writes it
     uniform = np.arange(0, END + step / 2, step)
     return uniform + 0.3 * step * np.sin(uniform / step * 0.7) * (uniform > 0) * (uniform < END)
-
-
-def write(path, time, *vectors):
-    columns = []
-    for vector in vectors:
-        columns += [time, vector]
-    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
-    return path
 
 
 @pytest.mark.parametrize("first", [0.15, -0.15], ids=["rises_first", "falls_first"])
@@ -119,7 +111,7 @@ def test_one_edge_direction_is_not_enough():
 
 def test_command_line(tmp_path, cli):
     time = grid()
-    path = write(tmp_path / "step.txt", time, response(time, 8e-9, 5e-9), source(time))
+    path = write_wrdata(tmp_path / "step.txt", time, response(time, 8e-9, 5e-9), source(time))
     result = cli("settling", path, "--edges", "50n,350n", "--final", "20ns")
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
@@ -131,7 +123,7 @@ def test_command_line(tmp_path, cli):
 
 def test_command_line_failures(tmp_path, cli):
     time = grid()
-    good = write(tmp_path / "good.txt", time, response(time, 5e-9, 5e-9), source(time))
+    good = write_wrdata(tmp_path / "good.txt", time, response(time, 5e-9, 5e-9), source(time))
     lines = good.read_text().splitlines()
 
     assert_clean_failure(cli("settling", tmp_path / "absent.txt", "--edges", "50n,350n"), "no such file")
@@ -149,7 +141,7 @@ def test_command_line_failures(tmp_path, cli):
                              + lines[11:]) + "\n")
     assert_clean_failure(cli("settling", nan, "--edges", "50n,350n"), "not finite")
 
-    single = write(tmp_path / "single.txt", time, source(time))
+    single = write_wrdata(tmp_path / "single.txt", time, source(time))
     assert_clean_failure(cli("settling", single, "--edges", "50n,350n"), "columns")
 
     assert_clean_failure(cli("settling", good, "--edges", "50n,35On"), "35On")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from conftest import assert_clean_failure, figures
+from conftest import assert_clean_failure, figures, write_wrdata
 from eupnea.wake import wake
 from eupnea.wrdata import DataError
 
@@ -107,17 +107,9 @@ def test_pin_that_never_moves_fails():
         wake(time, output, common, np.zeros_like(time), ["first"])
 
 
-def write(path, time, *vectors):
-    columns = []
-    for vector in vectors:
-        columns += [time, vector]
-    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
-    return path
-
-
 def test_command_line(tmp_path, cli):
     time, output, common, pd, _ = case((40e-9, 90e-9))
-    path = write(tmp_path / "wake.txt", time, output, common, pd)
+    path = write_wrdata(tmp_path / "wake.txt", time, output, common, pd)
     result = cli("wake", path, "--names", "long,short")
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
@@ -127,7 +119,7 @@ def test_command_line(tmp_path, cli):
 
 def test_command_line_without_a_time_says_why(tmp_path, cli):
     time, output, common, pd, _ = case((40e-9, 40e-9), final=0.3)
-    path = write(tmp_path / "wake.txt", time, output, common, pd)
+    path = write_wrdata(tmp_path / "wake.txt", time, output, common, pd)
     result = cli("wake", path, "--names", "long,short")
     assert result.returncode == 0
     assert set(figures(result.stdout)) == {"long_err_mv", "short_err_mv"}
@@ -140,7 +132,7 @@ def test_missing_file_fails(tmp_path, cli):
 
 def test_two_vectors_fail(tmp_path, cli):
     time, output, common, _, _ = case((40e-9, 40e-9))
-    path = write(tmp_path / "wake.txt", time, output, common)
+    path = write_wrdata(tmp_path / "wake.txt", time, output, common)
     assert_clean_failure(cli("wake", path, "--names", "long,short"), "columns")
 
 
@@ -152,7 +144,7 @@ def test_garbled_file_fails(tmp_path, cli):
 
 def test_repeated_names_are_refused(tmp_path, cli):
     time, output, common, pd, _ = case((40e-9, 40e-9))
-    path = write(tmp_path / "wake.txt", time, output, common, pd)
+    path = write_wrdata(tmp_path / "wake.txt", time, output, common, pd)
     result = cli("wake", path, "--names", "long,long")
     assert result.returncode == 2
     assert "distinct" in result.stderr

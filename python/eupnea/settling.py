@@ -27,6 +27,13 @@ def window_mean(time, values, start, end):
     return area / (end - start)
 
 
+def band_entry(time, signal, index, target, tolerance):
+    """Time where SIGNAL, outside TARGET +- TOLERANCE at INDEX and inside at INDEX + 1, crosses the band edge."""
+    level = target + np.sign(signal[index] - target) * tolerance
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def edge_settling(time, output, start, window_start, end, final_value, tolerance):
     """Time from START until the output last leaves final_value +- tolerance before END."""
     first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
@@ -41,10 +48,7 @@ def edge_settling(time, output, start, window_start, end, final_value, tolerance
     if index + 1 >= last:
         raise unsettled
 
-    # interpolate to the band edge between the last outside and the first inside sample
-    level = final_value + np.sign(output[index] - final_value) * tolerance
-    fraction = (level - output[index]) / (output[index + 1] - output[index])
-    crossing = time[index] + fraction * (time[index + 1] - time[index])
+    crossing = band_entry(time, output, index, final_value, tolerance)
     if crossing >= window_start:
         raise unsettled
     return max(crossing, start) - start

@@ -15,7 +15,7 @@ import sys
 
 import numpy as np
 
-from eupnea.settling import window_mean
+from eupnea.settling import band_entry, window_mean
 from eupnea.wrdata import CommandParser, DataError, fail, read_wrdata, report, spice_option
 
 
@@ -41,12 +41,7 @@ def entry_time(time, signal, start, window_start, target, tolerance):
     if index + 1 >= len(time) or time[index + 1] > window_start:
         raise DataError(f"output is still outside the band when the final window begins, "
                         f"{(window_start - start) * 1e9:.0f} ns after the release at {start * 1e9:g} ns")
-
-    # interpolate to the band edge between the last outside and the first inside sample
-    level = target + np.sign(signal[index] - target) * tolerance
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    crossing = time[index] + fraction * (time[index + 1] - time[index])
-    return max(crossing, start) - start
+    return max(band_entry(time, signal, index, target, tolerance), start) - start
 
 
 def wake(time, output, common, pin, names, target=-0.4, vocm=0.9, band=1.2e-3, cm_band=5e-3,
