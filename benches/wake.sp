@@ -12,7 +12,7 @@ iref nref 0 pwl(0 0 1u 20u)
 vocm vocm 0 pwl(0 0 1u 0.9)
 .include bias_source.spice
 
-* pd: high through the ramp, released at 3 us; 5 us high from 4.5 us; a 20 ns pulse at 11 us
+* pd high through the ramp until 3 us, again from 4.5 us to 9.5 us, and for 20 ns at 11 us
 vpd pdin 0 pwl(0 0 1u {vdd} 3u {vdd} 3.001u 0 4.5u 0 4.501u {vdd} 9.5u {vdd} 9.501u 0
 + 11u 0 11.001u {vdd} 11.02u {vdd} 11.021u 0)
 rpd pdin pd 1k
