@@ -31,10 +31,10 @@ supply do, and the cascodes take up the rest of the window below vo1.
 
 ## Results
 
-The figures below come from the run of `bash .ci/run` in a fresh clone of commit 79c9419
+The figures below come from the run of `bash .ci/run` in a fresh clone of commit ef69177
 on 2026-12-25 (`signoff run` on both configurations, whose tables are
 build/signoff/eupnea/spec/table.md and build/signoff/ed_core/spec/table.md); both ended
-SIGNOFF PASS, and the run took 415 s on 8 cores. Each row is the worst case over the
+SIGNOFF PASS, and the run took 334 s on 8 cores. Each row is the worst case over the
 eleven corners of the sign-off configuration (the locked tt, slow, fast and slow_cold, six
 crossings where an earlier run had missed: sf_hot, fs_hot, fast_hot, fs_cold,
 fast_high_passives and slow_high_supply, and fast_hot_high, ff at 1.98 V and 125 C with
@@ -92,7 +92,7 @@ ed_rnet are not drawn. ed_core passes DRC with zero errors, matches LVS and extr
 
 The three rows that the specification wants on the extracted core moved by a few
 percent against the schematic. We ran them with `signoff run --only spec --items=ROW` at
-commit 57d97d0 (the circuit of 79c9419), on a copy of signoff/eupnea.toml whose ed_core
+commit 57d97d0 (the circuit of ef69177), on a copy of signoff/eupnea.toml whose ed_core
 schematic lists the leaves with their wire-load estimates (build/netlist/) in place of the
 layout.
 
