@@ -254,8 +254,7 @@ class Row:
     count: int = 0
 
 
-def performance(config, locked, values, statuses):
-    benches = sources(config)
+def performance(config, locked, values, statuses, benches):
     rows = []
     for spec in config["spec"]:
         name, about = spec["name"], spec.get("about", spec["name"])
@@ -996,7 +995,8 @@ def main(argv=None):
         config = load(CONFIG)
         locked = {spec["name"] for spec in load(config["include"]).get("spec", [])}
         conditions = {corner["name"]: corner for corner in config["corner"]}
-        rows = performance(config, locked, values, statuses)
+        benches = sources(config)
+        rows = performance(config, locked, values, statuses, benches)
 
         corners = model_corners(RUN, list(conditions))
         for corner in corners:
@@ -1007,7 +1007,6 @@ def main(argv=None):
         networks = mismatch_samples(RUN, "rnet", row_figure(config, "gain_network", "rnet"))
         spread = check_network(networks, values)
         picks = budget(corners, samples)
-        benches = sources(config)
 
         names = list(conditions)
         leakages = power_down(RUN, values, names)
@@ -1035,7 +1034,8 @@ def main(argv=None):
         noise_plot = plot_noise(corners, picked, run_label)
 
         plotted, held = {}, {}
-        for name in wake_corners(values):
+        shown = wake_corners(values)
+        for name in shown:
             place = wakes["wakeup"][name]
             path = RUN / "spec" / "wake" / place.folder / "wake.txt"
             found = releases(path, order)
@@ -1092,7 +1092,7 @@ def main(argv=None):
     lines += section("wake-up", wake_text(wakes, held, names, config, conditions, benches["wake"]))
     lines += section("wakeup-plot", image(wake_plot, (
         f"Differential output and output common mode after {duration_text(held['wakeup'])} of "
-        f"power-down at {' and '.join(wake_corners(values))}, each at the source common mode where it wakes "
+        f"power-down at {' and '.join(shown)}, each at the source common mode where it wakes "
         f"slowest, {benches['wake']}, {run_label}. Time runs from the falling edge of pd, and the dashed "
         f"lines mark each wake-up time.")))
 

@@ -27,11 +27,15 @@ def window_mean(time, values, start, end):
     return area / (end - start)
 
 
-def band_entry(time, signal, index, target, tolerance):
-    """Time where SIGNAL, outside TARGET +- TOLERANCE at INDEX and inside at INDEX + 1, crosses the band edge."""
-    level = target + np.sign(signal[index] - target) * tolerance
+def level_crossing(time, signal, index, level):
+    """Time where SIGNAL crosses LEVEL between samples INDEX and INDEX + 1, interpolated."""
     fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def band_entry(time, signal, index, target, tolerance):
+    """Time where SIGNAL, outside TARGET +- TOLERANCE at INDEX and inside at INDEX + 1, crosses the band edge."""
+    return level_crossing(time, signal, index, target + np.sign(signal[index] - target) * tolerance)
 
 
 def edge_settling(time, output, start, window_start, end, final_value, tolerance):

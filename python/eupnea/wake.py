@@ -15,7 +15,7 @@ import sys
 
 import numpy as np
 
-from eupnea.settling import band_entry, window_mean
+from eupnea.settling import band_entry, level_crossing, window_mean
 from eupnea.wrdata import CommandParser, DataError, fail, read_wrdata, report, spice_option
 
 
@@ -24,9 +24,7 @@ def crossings(time, signal, level):
     above = signal > level
     falling, rising = [], []
     for index in np.flatnonzero(above[:-1] != above[1:]):
-        fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-        moment = time[index] + fraction * (time[index + 1] - time[index])
-        (falling if above[index] else rising).append(float(moment))
+        (falling if above[index] else rising).append(float(level_crossing(time, signal, index, level)))
     return falling, rising
 
 
