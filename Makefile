@@ -59,21 +59,25 @@ build/requirements.stamp: requirements.txt
 clean:
 	rm -rf build
 
-# Drawn core: its layout, the netlists that LVS reads, and a picture of it
+# Drawn cells: their layouts, the netlists that LVS reads, and pictures
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LVS_NETLISTS := $(addprefix build/lvs/,ed_stage1.spice ed_stage2.spice ed_cmfb.spice)
+DRAWN := ed_core ed_bias ed_rnet eupnea_drive
+LVS_NETLISTS := $(addprefix build/lvs/,ed_stage1.spice ed_stage2.spice ed_cmfb.spice ed_bias.spice ed_rnet.spice)
 
 .PHONY: layout picture
-layout: build/layout/ed_core.gds $(LVS_NETLISTS)
+layout: $(DRAWN:%=build/layout/%.gds) $(LVS_NETLISTS)
 signoff: layout
 
+# the macro reads the GDS of the cells it places
+build/layout/eupnea_drive.gds: build/layout/ed_core.gds build/layout/ed_bias.gds build/layout/ed_rnet.gds
+
 # magic exits 0 even when the script fails, so the GDS is the proof of a clean run
-build/layout/ed_core.gds: layout/ed_core.tcl | tools
+build/layout/%.gds: layout/%.tcl | tools
 	@command -v magic >/dev/null || { echo "magic is not on PATH"; exit 1; }
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/ed_core.log 2>&1
-	@test -s $@ || { grep -i -A3 error build/layout/ed_core.log; echo "layout/ed_core.tcl wrote no $@"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { grep -i -A3 error build/layout/$*.log; echo "$< wrote no $@"; exit 1; }
 
 # the leaves less their estimated wire loads (Cw), which no layout holds
 build/lvs/%.spice: build/netlist/%.spice
