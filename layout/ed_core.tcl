@@ -62,11 +62,14 @@ array set mos {
     MD  {pulldown  vcmfb pd    vss}
 }
 
-# Vertical trunks on metal3, left to right; P-side nets on the left
+# Vertical trunks on metal3, left to right, mirrored about tail. The port trunks that the
+# macro reaches from above sit outside outp and outm, so no strap crosses vip, vim or the
+# outputs: vocm and the supplies on the left, pd and the bias lines on the right with vss
+# between them.
 set trunk_order {
-    outp s14 vo1m d1 vip
-    pdb vbp vcn vdd va tail vss vddo vbn pd ns nd vcmfb vcmd vocm
-    vim d2 vo1p s12 outm
+    vocm vdd vddo
+    outp s14 vo1m d1 vcn va ns vip tail vim nd vcmfb vcmd d2 vo1p s12 outm
+    pd pdb vss vbn vbp
 }
 set ports {vdd vddo vss vip vim outp outm vocm vbn vbp pd pdb}
 
