@@ -64,12 +64,22 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := ed_core ed_bias ed_rnet eupnea_drive
 LVS_NETLISTS := $(addprefix build/lvs/,ed_stage1.spice ed_stage2.spice ed_cmfb.spice ed_bias.spice ed_rnet.spice)
 
-.PHONY: layout picture
+.PHONY: layout picture lef
+lef: lef/eupnea_drive.lef
 layout: $(DRAWN:%=build/layout/%.gds) $(LVS_NETLISTS)
 signoff: layout
 
-# the macro reads the GDS of the cells it places
-build/layout/eupnea_drive.gds: build/layout/ed_core.gds build/layout/ed_bias.gds build/layout/ed_rnet.gds
+# the macro reads the GDS of the cells it places and a table of their pins
+build/layout/eupnea_drive.gds: build/layout/pins.tcl
+
+build/layout/pins.tcl: layout/pins.py build/layout/ed_core.gds build/layout/ed_rnet.gds build/layout/ed_bias.gds
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/pins.py $@ $(filter %.gds,$^)
+
+# the committed abstract, from the last macro build
+lef/eupnea_drive.lef: build/layout/eupnea_drive.gds
+	@mkdir -p lef
+	cp build/lef/eupnea_drive.lef $@
 
 # magic exits 0 even when the script fails, so the GDS is the proof of a clean run
 build/layout/%.gds: layout/%.tcl | tools
