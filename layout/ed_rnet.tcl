@@ -39,36 +39,7 @@ snap internal
 drc off
 load ed_rnet
 
-# Geometry helpers, internal units (0.005 um)
-proc i {um} { return [expr {int(round($um * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-    rect m1 [expr {$x - 36}] [expr {$y - 26}] [expr {$x + 36}] [expr {$y + 26}]
-    rect m2 [expr {$x - 26}] [expr {$y - 36}] [expr {$x + 26}] [expr {$y + 36}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-    rect m2 [expr {$x - 28}] [expr {$y - 38}] [expr {$x + 28}] [expr {$y + 38}]
-    rect m3 [expr {$x - 38}] [expr {$y - 33}] [expr {$x + 38}] [expr {$y + 33}]
-}
-
-proc hwire {layer x1 x2 y width} {
-    set h [expr {$width / 2}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set h [expr {$width / 2}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
+source layout/geometry.tcl
 
 # metal3 pin reaching the edge at (x, y); side is the direction of the edge
 proc pin {net x y side} {

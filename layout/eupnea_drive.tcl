@@ -43,32 +43,7 @@ foreach cell {ed_core ed_rnet ed_bias} {
 source build/layout/pins.tcl
 load eupnea_drive
 
-# Geometry helpers, internal units (0.005 um)
-proc i {um} { return [expr {int(round($um * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y width} {
-    set h [expr {$width / 2}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set h [expr {$width / 2}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-# metal3 to metal4; a wide strap gets a wide cut area, which Magic fills with an array
-proc via3 {x y {size 64}} {
-    set h [expr {$size / 2}]
-    rect via3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect m3 [expr {$x - $h - 10}] [expr {$y - $h}] [expr {$x + $h + 10}] [expr {$y + $h}]
-    rect m4 [expr {$x - $h - 8}] [expr {$y - $h - 8}] [expr {$x + $h + 8}] [expr {$y + $h + 8}]
-}
+source layout/geometry.tcl
 
 # Placement: each cell's bounding box put at a lower-left corner; returns its offset
 proc place {cell x y} {
