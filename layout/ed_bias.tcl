@@ -51,73 +51,7 @@ snap internal
 drc off
 load ed_bias
 
-# Geometry helpers, internal units (0.005 um)
-proc i {um} { return [expr {int(round($um * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-# a wide via has its metal2 extension along x, for thin bands at a tight pitch
-proc via1 {x y {shape tall}} {
-    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-    rect m1 [expr {$x - 36}] [expr {$y - 26}] [expr {$x + 36}] [expr {$y + 26}]
-    if {$shape eq "wide"} {
-        rect m2 [expr {$x - 36}] [expr {$y - 26}] [expr {$x + 36}] [expr {$y + 26}]
-    } else {
-        rect m2 [expr {$x - 26}] [expr {$y - 36}] [expr {$x + 26}] [expr {$y + 36}]
-    }
-}
-
-proc via2 {x y {shape tall}} {
-    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-    if {$shape eq "wide"} {
-        rect m2 [expr {$x - 38}] [expr {$y - 28}] [expr {$x + 38}] [expr {$y + 28}]
-    } else {
-        rect m2 [expr {$x - 28}] [expr {$y - 38}] [expr {$x + 28}] [expr {$y + 38}]
-    }
-    rect m3 [expr {$x - 38}] [expr {$y - 33}] [expr {$x + 38}] [expr {$y + 33}]
-}
-
-proc via3 {x y} {
-    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-    rect m3 [expr {$x - 42}] [expr {$y - 32}] [expr {$x + 42}] [expr {$y + 32}]
-    rect m4 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
-}
-
-proc hwire {layer x1 x2 y width} {
-    set h [expr {$width / 2}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set h [expr {$width / 2}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-proc gen {inst device x y args} {
-    box values $x $y $x $y
-    magic::gencell sky130::sky130_fd_pr__$device $inst {*}$args
-    return [instance list abutment $inst]
-}
-
-proc shift {inst dx dy} {
-    select clear
-    select cell $inst
-    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
-    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
-    select clear
-}
-
-proc extent {inst} {
-    select clear
-    select cell $inst
-    set bb [select bbox]
-    select clear
-    return $bb
-}
+source layout/geometry.tcl
 
 # Units and placement patterns
 proc size_of {dev} {

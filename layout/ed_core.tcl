@@ -433,14 +433,6 @@ set res_gap [i 2.0]
 set cap_gap [i 2.5]
 set plate_gap [i 1.5]
 
-proc shift {inst dx dy} {
-    select clear
-    select cell $inst
-    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
-    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
-    select clear
-}
-
 # generated away from the layout, flipped if asked, then moved to reach outward from
 # |x| = edge on the given side, centred at y
 proc place {inst device side edge y flip args} {

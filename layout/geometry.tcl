@@ -53,3 +53,21 @@ proc gen {inst device x y args} {
     magic::gencell sky130::sky130_fd_pr__$device $inst {*}$args
     return [instance list abutment $inst]
 }
+
+# moves a placed instance by (dx, dy)
+proc shift {inst dx dy} {
+    select clear
+    select cell $inst
+    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
+    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
+    select clear
+}
+
+# an instance's box with everything it draws, guard rings included
+proc extent {inst} {
+    select clear
+    select cell $inst
+    set bb [select bbox]
+    select clear
+    return $bb
+}
