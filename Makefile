@@ -94,7 +94,7 @@ build/lvs/%.spice: build/netlist/%.spice
 	@mkdir -p build/lvs
 	awk 'tolower($$0) ~ /^cw/ {skip = 1; next} skip && /^\+/ {next} {skip = 0; print}' $< > $@
 
-picture: doc/ed_core_layout.png
+picture: doc/ed_core_layout.png doc/eupnea_drive_layout.png
 
-doc/ed_core_layout.png: build/layout/ed_core.gds layout/picture.py
+doc/%_layout.png: build/layout/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
