@@ -1,6 +1,7 @@
 * Eupnea-drive differential loop gain: Tian probe at both outputs, antisymmetric
 .include cells.spice
 .include supplies.spice
+.include initial_guess.spice
 
 .param vdd=1.8
 .param vicm=0.9

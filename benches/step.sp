@@ -2,6 +2,7 @@
 .include cells.spice
 .include supplies.spice
 .include dut.spice
+.include initial_guess.spice
 
 .param vdd=1.8
 .param vicm=0.9
