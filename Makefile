@@ -26,10 +26,11 @@ tools:
 	@command -v xschem >/dev/null || { echo "xschem is not on PATH"; exit 1; }
 	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 1; }
+	@command -v yosys >/dev/null || { echo "yosys is not on PATH"; exit 1; }
 
 test: unit signoff
 
-unit: netlist build/requirements.stamp
+unit: netlist build/requirements.stamp | tools
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
 signoff: netlist build/requirements.stamp

@@ -43,7 +43,8 @@ def test_instance_line_follows_the_subcircuit(tmp_path):
     ports = subcircuit_ports("eupnea_drive")
     text = netlist(CASES / "eupnea_drive_placed.sch", tmp_path)
 
-    assert f"** sym_path: {ROOT / 'xschem' / 'eupnea_drive.sym'}" in text, text
+    # the IP's own netlist defines eupnea_drive, so the symbol must not write an empty one
+    assert not any(line.split()[:2] == [".subckt", "eupnea_drive"] for line in text.splitlines()), text
     lines = [line.split() for line in text.splitlines() if line.split()[:1] == ["x1"]]
     assert len(lines) == 1, f"expected one x1 instance line in\n{text}"
     words = lines[0]
