@@ -18,6 +18,13 @@ rsm sm inm 50
 cl1 outp 0 2p
 cl2 outm 0 2p
 
+* The bias block is simulated as extracted, where devices have no stable names, so the pin
+* switch MSI is read through a replica that sees its drain, gate and source voltages.
+emsid msid 0 ibias 0 1
+emsig msig 0 pdb 0 1
+emsis msis 0 xbias.vbd 0 1
+xmsi msid msig msis 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036
+
 * 0.305 V differential step up at 1 us and down at 1.5 us, 1 ns edges
 vsp sp 0 pwl(0 {vicm-vstep/4} 1u {vicm-vstep/4} 1.001u {vicm+vstep/4} 1.5u {vicm+vstep/4} 1.501u {vicm-vstep/4})
 vsm sm 0 pwl(0 {vicm+vstep/4} 1u {vicm+vstep/4} 1.001u {vicm-vstep/4} 1.5u {vicm-vstep/4} 1.501u {vicm+vstep/4})
@@ -45,7 +52,7 @@ save @m.x3.xma2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.x3.xma2.msky130_fd_pr__nfet
 save @m.x3.xma4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x3.xma4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.x3.xma5.msky130_fd_pr__nfet_01v8[vds] @m.x3.xma5.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.x3.xmh.msky130_fd_pr__pfet_01v8[vds] @m.x3.xmh.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xbias.xmsi.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xbias.xmsi.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xmsi.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmsi.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save v(ibias) v(xbias.vbd)
 tran 0.2n 2u 0.5u
 
@@ -90,7 +97,7 @@ let least[17] = m5_mv
 
 * power-down switches that conduct: least VDSAT - VDS, so that each stays a switch
 let mh_mv = 1e3*vecmin(@m.x3.xmh.msky130_fd_pr__pfet_01v8[vdsat] - @m.x3.xmh.msky130_fd_pr__pfet_01v8[vds])
-let msi_mv = 1e3*vecmin(@m.xbias.xmsi.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xbias.xmsi.msky130_fd_pr__nfet_01v8_lvt[vds])
+let msi_mv = 1e3*vecmin(@m.xmsi.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xmsi.msky130_fd_pr__nfet_01v8_lvt[vds])
 let switches = vector(2)
 let switches[0] = mh_mv
 let switches[1] = msi_mv

@@ -3,11 +3,12 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 requirements and the plan. They worked concrete cases by hand and with small nodal
-models, and nothing was simulated. A second reading of the plan added S1 and S2, and a
+models, and nothing was simulated. A second reading of the plan added D1 and D2, and a
 review of the first circuit, with its simulations in hand, added F1 to F3. The table keeps
 each failing case, how bad it was, what we did, and the bench or run that covers it now.
 The power-down mode went through a review of its own, with the built schematics in hand,
-which added P1 to P4. A case whose cover is not built yet is on the pending list.
+which added P1 to P4, and the drawing of the whole macro one more, which added S1. A case
+whose cover is not built yet is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -102,20 +103,22 @@ which added P1 to P4. A case whose cover is not built yet is on the pending list
      - minor
      - Text corrected.
      - step prints the output common-mode error 100 ns after each edge.
-   * - S1
+   * - D1
      - The rows that the specification wants on the extracted core (settling, differential
        phase margin, DC gain, the model comparison) sit in a configuration of kind models
        and are judged on the schematic. Layout capacitance could push settling past
        100 ns while the row still passes.
      - serious
-     - ed_core is drawn, and signoff/eupnea.toml gives it its layout key, so every
-       testbench around eupnea_drive (step, loop, aol, idle, noise, startup, thd)
-       simulates the extracted core. cm1, cm2, headroom and stage_ac compose the core from
-       its schematic leaves, whose wire-load estimates now come from the extraction. A
-       configuration of kind analog holds the drawn core to DRC, LVS and the settling row.
-     - settling, pm_differential and dc_gain (locked) on the extracted core at every
-       corner; signoff/ed_core.toml (drc, lvs, pex, settling, and a planted layout fault).
-   * - S2
+     - ed_core, ed_bias and ed_rnet are drawn, and signoff/eupnea.toml gives each its
+       layout key, so every testbench around eupnea_drive (step, loop, aol, idle, noise,
+       startup, thd) simulates all three extracted. cm1, cm2, headroom and stage_ac
+       compose the core from its schematic leaves, whose wire-load estimates come from the
+       extraction, around the extracted bias block and network. Each drawn cell has a
+       configuration of kind analog that holds it to DRC, LVS and one row.
+     - settling, pm_differential and dc_gain (locked) on the extracted cells at every
+       corner; signoff/ed_core.toml, ed_bias.toml and ed_rnet.toml (drc, lvs, pex, one row
+       each, and planted layout faults in the core and the network).
+   * - D2
      - startup: an amplifier that powers up with both outputs at a rail stops moving soon
        after the ramp, and the time to within 1 mV of the final values still passes.
      - serious
@@ -198,3 +201,17 @@ which added P1 to P4. A case whose cover is not built yet is on the pending list
        through a 0 V source and the mirror's own supply current apart from the IP's.
      - pd at every corner. tests/test_pd_bench.py runs the pd testbench on a stand-in with
        the pin tied to ground, which must fail both pd_current and ibias_pd.
+   * - S1
+     - The macro at fs_cold, where the differential loop crosses over near 38 MHz: each
+       100 fF on a summing-node strap costs about 4 degrees of margin, so 100 fF per side
+       leaves about 62 degrees, and no phase-margin row would see the straps, since the
+       loop bench composes the amplifier from its cells.
+     - minor
+     - ed_rnet sits over the core, centred on its tail trunk, so the vip and vim trunks run
+       straight up into it. Both start at the lower of the two pair ports and are equal in
+       length and layer (metal3). The extracted capacitance of each net is given in the
+       datasheet.
+     - peaking (project row, 0.5 dB or less) of the closed-loop response of the extracted
+       macro at every corner and both source common modes, with its -3 dB bandwidth
+       printed beside it (signoff/eupnea_drive.toml), and the locked settling row on the
+       same netlist.

@@ -110,33 +110,49 @@ of the loop bench agreed within 0.1 mV with the end of a 6 us transient of the s
 Everything that is not built or not met yet is listed in signoff/pending, which CI
 prints.
 
-## Ports
+## The macro
 
-| Port | Direction | Function |
+The IP is handed over as the macro eupnea_drive, which places the three drawn cells and
+joins them with straight straps. Its views:
+
+| View | File | Made by |
 |---|---|---|
-| vdd | supply | 1.62 V to 1.98 V, first stage, common-mode loop and bias |
-| vddo | supply | output stage, tied to vdd by the user; its current is the output-stage current |
-| vss | ground | |
-| inp, inm | input | signal, through the 4 kOhm input resistors |
-| outp, outm | output | to the ADC's sampling capacitors, 2 pF per side |
-| vocm | input | output common-mode reference, 0.9 V |
-| ibias | input | 20 uA sunk into the bias diode |
-| pd | input | power-down, active high, CMOS levels of vdd |
+| GDS | build/layout/eupnea_drive.gds | `make layout` (Magic, layout/eupnea_drive.tcl, from the GDS of the three cells) |
+| LEF abstract | lef/eupnea_drive.lef | written by the same script, pins and obstructions; `make lef` copies it in, and signoff checks that it equals the one just built |
+| Verilog blackbox | verilog/eupnea_drive.v | hand-written; supply pins under `USE_POWER_PINS` |
+| SPICE | spice/eupnea_drive.spice | hand-written; the cells come from spice/ed_core.spice and the xschem netlists |
+| extracted netlist | build/signoff/eupnea_drive/netlists/eupnea_drive.spice | `signoff run signoff/eupnea_drive.toml` (Magic, capacitance only) |
+| xschem symbol | xschem/eupnea_drive.sym | hand-written; netlists to an instance of eupnea_drive with its ports in order |
+| model | python/eupnea/model.py | the behavioural model, with its parameters from block simulations |
+
+| Pin | Side | Layer | Direction | Function |
+|---|---|---|---|---|
+| vdd | top and bottom | metal4 rail | supply | 1.62 V to 1.98 V, first stage, common-mode loop and bias |
+| vddo | top and bottom | metal4 rail | supply | output stage, tied to vdd by the user; its current is the output-stage current |
+| vss | top and bottom | metal4 rail | ground | |
+| inp, inm | left | metal4 | input | signal, through the 4 kOhm input resistors |
+| outp, outm | right | metal4 | output | to the ADC's sampling capacitors, 2 pF per side |
+| vocm | bottom | metal3 | input | output common-mode reference, 0.9 V |
+| ibias | bottom | metal3 | input | 20 uA sunk into the bias diode |
+| pd | bottom | metal3 | input | power-down, active high, CMOS levels of vdd |
 
 The closed loop is inverting from inp to outp: inp drives vim through Rin, and Rf closes
-outp back to vim.
+outp back to vim. The rails run across the whole macro at its top and bottom edges, and
+the top and bottom rails of each supply are joined by metal3 columns at the sides.
+
+![eupnea_drive layout](doc/eupnea_drive_layout.png)
 
 ## Blocks
 
 | Cell | Form | Contents |
 |---|---|---|
-| eupnea_drive | SPICE, spice/eupnea_drive.spice | ed_core, ed_bias, ed_rnet |
+| eupnea_drive | SPICE, spice/eupnea_drive.spice; drawn, layout/eupnea_drive.tcl | ed_core, ed_bias, ed_rnet |
 | ed_core | SPICE, spice/ed_core.spice; drawn, layout/ed_core.tcl | ed_stage1, ed_stage2, ed_cmfb, and the ties from vo1 to the MC gates |
 | ed_stage1 | xschem | pair M1, M2 with cascodes M1c, M2c (nfet_01v8_lvt), tail M0, loads M3, M4, bleed MC1, MC2, cascode bias M5, M6 on the tail node, vo1 pull-ups MU1, MU2 |
 | ed_stage2 | xschem | M11, M13 (pfet_01v8_lvt), degenerated loads M12, M14, Cc and Rz each side |
 | ed_cmfb | xschem | RCM and CCM each side, 5T OTA with its header MH, series R and C from vcmfb to vss, vcmfb pull-down MD |
-| ed_bias | xschem | bias diode with an RC filter, vbp mirror, pd inverter, pin switch MSI, vbn and vbp clamps |
-| ed_rnet | xschem | Rin and Rf from one 4 kOhm res_high_po unit; it also has a vss port for the resistor bodies |
+| ed_bias | xschem; drawn, layout/ed_bias.tcl | bias diode with an RC filter, vbp mirror, pd inverter, pin switch MSI, vbn and vbp clamps |
+| ed_rnet | xschem; drawn, layout/ed_rnet.tcl | Rin and Rf from one 4 kOhm res_high_po unit; it also has a vss port for the resistor bodies |
 
 Each device carries the reason for its size beside it in the schematic. Resistors are
 res_high_po and capacitors cap_mim_m3_1.
