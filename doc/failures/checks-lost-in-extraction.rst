@@ -20,8 +20,9 @@ Fix
 
 The headroom testbench reads MSI through a replica, an nfet_01v8_lvt of the same size whose
 drain, gate and source are copied from ibias, pdb and the bias block's node vbd by
-voltage-controlled sources, so it loads nothing. At slow_cold with 0.85 V it gives the
-same msi_mv as the schematic probe did (135.3 mV against 135.6 mV). The pair's headroom
+voltage-controlled sources, so it loads nothing. In a schematic run (``signoff sim
+signoff/eupnea.toml headroom --corner slow_cold --at vicm=0.85 --schematic``), where MSI can
+still be probed by name, the replica and the probe both give msi_mv = 135.57 mV. The pair's headroom
 there moved from 65.2 mV to 61.4 mV, and a run with the schematics less their wire loads
 gave 59.8 mV, so the change comes from the summing nodes' capacitance, which the 20 fF
 estimates of the schematic network overstated, and not from the replica. The bias faults now
