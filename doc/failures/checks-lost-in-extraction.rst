@@ -24,8 +24,10 @@ voltage-controlled sources, so it loads nothing. In a schematic run (``signoff s
 signoff/eupnea.toml headroom --corner slow_cold --at vicm=0.85 --schematic``), where MSI can
 still be probed by name, the replica and the probe both give msi_mv = 135.57 mV. The pair's headroom
 there moved from 65.2 mV to 61.4 mV, and a run with the schematics less their wire loads
-gave 59.8 mV, so the change comes from the summing nodes' capacitance, which the 20 fF
-estimates of the schematic network overstated, and not from the replica. The bias faults now
+gave 59.8 mV, so the change comes from the summing nodes' capacitance and not from the
+replica: the schematic network carried a 20 fF estimate of each strap to the core, while the
+extracted network alone holds 3.3 fF, and the straps themselves are only in the extraction
+of the whole macro. The bias faults now
 patch the layout script as they patch the schematic, so the drawn block keeps its LVS match
 and iq_output and ibias_pd still catch them. feedback_unit_skipped cannot be drawn as it
 is, because the layout script checks that each feedback unit faces its mirror twin, so it
