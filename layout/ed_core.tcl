@@ -84,6 +84,7 @@ drc off
 load ed_core
 
 source layout/geometry.tcl
+source layout/rows.tcl
 
 # metal1 up to metal4, with metal2 and metal3 pads large enough for their area rules
 proc stack {net x y} {
@@ -117,19 +118,6 @@ proc vwire4 {net x y1 y2 width} {
 }
 
 # Units and placement patterns
-proc size_of {dev} {
-    global mos mos_size
-    return $mos_size([lindex $mos($dev) 0])
-}
-
-proc unit_count {dev} {
-    lassign [size_of $dev] type width length fingers unit
-    if {$fingers % $unit} {
-        error "$dev: $fingers fingers do not split into units of $unit"
-    }
-    return [expr {$fingers / $unit}]
-}
-
 proc abba {a b {n ""}} {
     if {$n eq ""} {
         set n [unit_count $a]
@@ -203,182 +191,6 @@ foreach dev [array names mos] {
     }
 }
 
-# Row drawing
-# Each unit is one generated device with its own guard ring. Neighbours share the ring
-# side, so a row has one ring and one well. The ring carries metal1 only on its sides,
-# which leaves the gate contact rows free for the gate straps.
-set unit_options {guard 1 viagl 100 viagr 100 viagt 0 viagb 0}
-array set band_y {}
-array set gate_y {}
-set bands {}
-
-proc well_net {type} {
-    if {[string index $type 0] eq "p"} { return vdd }
-    return vss
-}
-
-proc draw_row {index devices top} {
-    global mos unit_options band_y gate_y bands
-    lassign [size_of [lindex $devices 0]] type total length fingers
-    set width [expr {$total / double($fingers)}]
-    set supply [well_net $type]
-
-    # the bands and the shared ring sides assume one device type and finger width a row
-    foreach dev $devices {
-        lassign [size_of $dev] dtype dtotal dlength dfingers
-        if {$dtype ne $type || abs($dtotal / double($dfingers) - $width) > 1e-9} {
-            error "row $index mixes [lindex $devices 0] with $dev of another type or finger width"
-        }
-    }
-
-    # units, with a dummy finger at each end
-    set units [concat [list dummy] $devices [list dummy]]
-    set x 0
-    set names {}
-    set k 0
-    foreach dev $units {
-        set model [expr {$dev ne "dummy" ? $dev : ($k ? [lindex $devices end] : [lindex $devices 0])}]
-        lassign [size_of $model] dtype total dlength fingers nf
-        set finger [expr {$total / double($fingers)}]
-        if {$dev eq "dummy"} { set nf 1 }
-        set name r${index}_${k}_$dev
-        set bb [gen $name $dtype $x $top w $finger l $dlength nf $nf {*}$unit_options]
-        lappend names [list $name $dev $dtype $finger $dlength $nf]
-        set x [lindex $bb 2]
-        incr k
-    }
-
-    # centre the row on the axis and hang it from top
-    set height [expr {[lindex $bb 3] - [lindex $bb 1]}]
-    select clear
-    foreach n $names { select more cell [lindex $n 0] }
-    move s $height
-    move w [expr {$x / 2}]
-    select clear
-
-    set cy [expr {$top - $height / 2}]
-    set left [expr {-$x / 2}]
-    set right [expr {$x / 2}]
-
-    # band heights: source and drain bands over the fingers, gate bands over the contact rows
-    set nets [list $supply]
-    set gates {}
-    foreach dev $devices {
-        lassign $mos($dev) size drain gate source
-        foreach net [list $source $drain] {
-            if {[lsearch $nets $net] < 0} { lappend nets $net }
-        }
-        if {[lsearch $gates $gate] < 0} { lappend gates $gate }
-    }
-    if {[llength $gates] > 2} { error "row $index has more than two gate nets: $gates" }
-    set half_w [i [expr {$width / 2.0}]]
-    set span [expr {2 * ($half_w - [i 0.3])}]
-    set count [llength $nets]
-    set step [expr {$count > 1 ? $span / ($count - 1) : 0}]
-    set contact_row [expr {$height / 2 - [i 0.51]}]
-
-    # A finger too short for all its bands (the 1 um switches) carries thin bands at a
-    # fixed pitch for every net but the supply. Sources on the supply are strapped to the
-    # ring on metal1, and the supply band takes the contact row that no gate uses.
-    set narrow [expr {$count > 1 && $step < [i 0.7]}]
-    if {$narrow} {
-        if {[llength $gates] > 1} { error "row $index is too narrow for two gate nets" }
-        set finger_nets [lrange $nets 1 end]
-        set step [i 0.44]
-        set count [llength $finger_nets]
-        if {($count - 1) * $step > 2 * $half_w - [i 0.5]} {
-            error "row $index: $count bands do not fit a $width um finger"
-        }
-        set band_y($index,$supply) [expr {$cy - $contact_row}]
-        lappend bands [list $index $supply $band_y($index,$supply) $left $right 80]
-        set k 0
-        foreach net $finger_nets {
-            set y [expr {$cy - ($count - 1) * $step / 2 + $k * $step}]
-            set band_y($index,$net) $y
-            lappend bands [list $index $net $y $left $right 56]
-            incr k
-        }
-    } else {
-        set k 0
-        foreach net $nets {
-            set y [expr {$cy - $span / 2 + $k * $step}]
-            if {$count == 1} { set y $cy }
-            set band_y($index,$net) $y
-            lappend bands [list $index $net $y $left $right 80]
-            incr k
-        }
-    }
-    # Below 0.26 um the generator puts the gate contacts of neighbouring fingers in
-    # alternate rows, so a gate that short takes a band on both rows.
-    set sides [lrange {1 -1} 0 [llength $gates]-1]
-    if {$length < 0.26} {
-        if {[llength $gates] > 1 || $narrow} { error "row $index has no second contact row free for its short gates" }
-        set sides {{1 -1}}
-    }
-    foreach gate $gates side $sides {
-        set gate_y($index,$gate) {}
-        foreach s $side {
-            set y [expr {$cy + $s * $contact_row}]
-            lappend gate_y($index,$gate) $y
-            lappend bands [list $index $gate $y $left $right 80]
-        }
-    }
-
-    # straps of each unit
-    foreach n $names {
-        lassign $n name dev dtype finger dlength nf
-        lassign [instance list abutment $name] x1 y1 x2 y2
-        set pitch [i [expr {$dlength + 0.29}]]
-        if {$x2 - $x1 != $nf * $pitch + [i 1.14]} {
-            error "$name: generated width [expr {$x2 - $x1}] does not match its finger pitch"
-        }
-        set ux [expr {($x1 + $x2) / 2}]
-        set first [expr {$ux - $nf * $pitch / 2}]
-
-        # ring to its supply band on both sides
-        via1 $x1 $band_y($index,$supply)
-        via1 $x2 $band_y($index,$supply)
-
-        if {$dev eq "dummy"} {
-            # dummy: gate, source and drain all on the ring
-            hwire m1 $x1 $first $cy 52
-            hwire m1 [expr {$first + $pitch}] $x2 $cy 52
-            hwire m1 $x1 $x2 [expr {$cy + $contact_row}] 52
-            hwire m1 $x1 $x2 [expr {$cy - $contact_row}] 52
-            continue
-        }
-
-        lassign $mos($dev) size drain gate source
-        for {set f 0} {$f <= $nf} {incr f} {
-            set net [expr {$f % 2 ? $drain : $source}]
-            set fx [expr {$first + $f * $pitch}]
-            if {!$narrow} {
-                via1 $fx $band_y($index,$net)
-            } elseif {$net ne $supply} {
-                via1 $fx $band_y($index,$net) wide
-            } elseif {$f == 0} {
-                hwire m1 $x1 $fx $cy 52
-            } elseif {$f == $nf} {
-                hwire m1 $fx $x2 $cy 52
-            } else {
-                error "$name: an inner source finger has no band in a narrow row"
-            }
-        }
-        set gy $gate_y($index,$gate)
-        set g0 [expr {$first + $pitch / 2}]
-        set g1 [expr {$first + $pitch / 2 + ($nf - 1) * $pitch}]
-        # both contact rows strapped, since a lone contact of a short gate is under the metal1 area rule
-        foreach row_y [list [expr {$cy + $contact_row}] [expr {$cy - $contact_row}]] {
-            hwire m1 [expr {$g0 - 36}] [expr {$g1 + 36}] $row_y 52
-        }
-        foreach y $gy {
-            for {set f 0} {$f < $nf} {incr f} {
-                via1 [expr {$g0 + $f * $pitch}] $y
-            }
-        }
-    }
-    return [list $left $right [expr {$top - $height}]]
-}
 
 # Transistor rows
 set top 0
@@ -387,7 +199,7 @@ set core_left 0
 set core_right 0
 set index 0
 foreach row $rows {
-    lassign [draw_row $index $row $top] left right bottom
+    lassign [draw_row $index $row 1 0 $top] left right bottom
     lappend row_spans [list $top $bottom [expr {max(-$left, $right)}]]
     set core_left [expr {min($core_left, $left)}]
     set core_right [expr {max($core_right, $right)}]

@@ -191,34 +191,55 @@ than from an ideal source that would hide a pin that runs out of compliance.
 
 ## Layout
 
-![ed_core layout](doc/ed_core_layout.png)
+Every cell is drawn by a Magic script in layout/ that places the kit's device generators
+and wires them with explicit paint, so a size change is an edit of the tables at its top.
+The scripts share their geometry helpers (layout/geometry.tcl). Each drawn cell passes
+DRC with zero errors and matches LVS against its schematic less the estimated wire loads,
+and every testbench around eupnea_drive simulates all three cells as extracted.
 
-ed_core is drawn by a Magic script (layout/ed_core.tcl) that places the kit's device
-generators and wires them with explicit paint, so a size change is an edit of the tables
-at its top. The pair and its cascodes are common-centroid rows (ABBA) with dummies at
-both ends. MC1, MC2, M11 and M13 share two mirrored rows, each M13 M11 M11 M13, MC1 MC2,
-M13 M11 M11 M13 with the bleed devices swapped in the second, so the 1:4 replica ratio
-and the bleed pair both sit on the axis. M3, M4 and M5 share one row, as do M12 and M14,
-the OTA pair and the OTA mirror, each interdigitated with dummies. The power-down switches
-have small rows of their own beside the nodes they hold: the vo1 pull-ups MU1 and MU2 under
-the load row, the OTA header MH above the OTA mirror and the vcmfb pull-down MD under the
-OTA pair. The Miller RC, the detector and the degeneration resistors are mirrored about
-the cell's axis, and the vcmfb RC sits below. The drawn core measures 23825 um2
-(ed_core.area_um2 in the run named under Results), with zero DRC errors and an LVS match.
+| Cell | Script | Matching | Area | Wiring |
+|---|---|---|---|---|
+| ed_core | layout/ed_core.tcl | pair and cascodes common-centroid (ABBA); MC1, MC2, M11, M13 in two mirrored 1:4 rows; M3, M4 and M5, M12 and M14, the OTA pair and mirror each interdigitated with dummies | AREA_CORE um2 | WIRE_CORE fF |
+| ed_bias | layout/ed_bias.tcl | MB1 and MB2 interdigitated with dummies, MB3 in a well of its own, nothing over CF | AREA_BIAS um2 | WIRE_BIAS fF |
+| ed_rnet | layout/ed_rnet.tcl | ten units in one row with a dummy at each end, RF1 and RF2 sharing the row centre as their centroid, RIN2 and RIN1 on either side, the halves mirror images | AREA_RNET um2 | WIRE_RNET fF |
+| eupnea_drive | layout/eupnea_drive.tcl | places the three cells and joins them with straight straps | AREA_MACRO um2 | WIRE_MACRO fF |
+
+The areas and wiring capacitances are CELL.area_um2 and CELL.wiring_fF of each cell's own
+configuration in the run named under Results.
+
+In the core, the power-down switches have small rows of their own beside the nodes they
+hold: the vo1 pull-ups MU1 and MU2 under the load row, the OTA header MH above the OTA
+mirror and the vcmfb pull-down MD under the OTA pair. The Miller RC, the detector and the
+degeneration resistors are mirrored about the cell's axis, and the vcmfb RC sits below.
+The core's ports are the top ends of vertical metal3 trunks, mirrored about the tail
+trunk. The port trunks that the macro reaches from above sit outside outp and outm, with
+vocm and the supplies on the left and pd, pdb, vss, vbn and vbp on the right.
+
+In the macro, ed_rnet sits over the core, centred on the tail trunk, so the vip, vim, outp
+and outm trunks run straight up into its bottom pins. vip and vim both start at the lower
+of the two pair ports and are equal in length and layer, and the whole macro's extraction
+gives them VIP_CAP fF and VIM_CAP fF (all of each net, inside the cells too). The bias lines
+leave the core through a channel under ed_rnet and ed_bias to the right, with a vss track
+under vbp and another between vbn and the pd lines, and rise into ed_bias in the order that
+keeps vbn between vss and vbp. vocm and the core supplies leave to the left. The supply
+rails run on metal4 across the top and the bottom, and metal3 columns at the sides join
+them.
 
 ## Building and testing
 
-The project needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice, Magic and `signoff`,
-the sign-off command installed on the build machines, which runs DRC, LVS and the
-extraction of the drawn core itself. Python 3 with NumPy and pytest runs the
+The project needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice, Magic, Yosys, KLayout's
+Python module (`$PYTHON_EXE`) and `signoff`, the sign-off command installed on the build
+machines, which runs DRC, LVS and the extraction of the drawn cells itself. Its last line is
+its verdict, and only SIGNOFF PASS is signed off. Python 3 with NumPy and pytest runs the
 extractors and the unit tests, Matplotlib draws the datasheet's curves and the plots of the
 model sweeps, and the Makefile installs all three from PyPI.
 
 ```
-make            # netlist the schematics, draw the core and run the step testbench at tt
+make            # netlist the schematics, draw every cell and the macro, run the step testbench at tt
 make test       # unit tests, then signoff run on every configuration in signoff/
-make layout     # draw ed_core into build/layout/ed_core.gds (Magic), and the netlists LVS reads
-make picture    # redraw doc/ed_core_layout.png from the GDS (KLayout, with $PYTHON_EXE)
+make layout     # draw ed_core, ed_bias, ed_rnet and the macro into build/layout/ (Magic), and the netlists LVS reads
+make lef        # copy the macro's abstract from build/lef/ to lef/eupnea_drive.lef
+make picture    # redraw doc/ed_core_layout.png and doc/eupnea_drive_layout.png from the GDS (KLayout)
 make crossings  # every bench once at the crossing corners, outside CI (doc/crossings.rst)
 make rz-sweep   # loop, step and model with Rz1 and Rz2 at 80% and 120%, every corner, outside CI
 make model-sweeps  # model against transistors over load and source, and over step size (doc/model_sweeps.rst)
@@ -246,12 +267,14 @@ signoff sim benches/outside.toml pd_midstep --corner tt --samples 0
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics |
+| xschem/ | leaf schematics and the symbol of eupnea_drive |
 | spice/ | ed_core and eupnea_drive |
-| layout/ | the Magic script of ed_core and the KLayout script of its picture |
-| benches/ | ngspice testbenches, one per bench, and their shared fixtures |
+| layout/ | the Magic scripts of the drawn cells and the macro, their geometry helpers, the pin table the macro reads (pins.py) and the KLayout script of the pictures |
+| lef/ | the macro's abstract |
+| verilog/ | the macro's blackbox for a digital top level |
+| benches/ | ngspice testbenches, one per bench, and their shared fixtures, among them the operating-point guess (initial_guess.spice) |
 | python/eupnea/ | extractors for settling, phase margin (Tian's method), loaded open-loop gain, THD and wake-up, the behavioural model with its loop fit, and the model bench |
-| signoff/ | the configurations (eupnea for the whole circuit, ed_core for the drawn core), copies of the locked limits, and the pending list |
+| signoff/ | the configurations (eupnea for the whole circuit with its cells extracted, ed_core, ed_bias and ed_rnet for the drawn cells, eupnea_drive for the macro), the project's corners (corners/project.toml), copies of the locked limits, and the pending list |
 | tests/ | unit tests, with their own decks and a run log in tests/cases/, and the planted faults in tests/faults/ |
 | scripts/ | the runs outside CI (crossings, Rz sweep, model sweeps) and the datasheet's generator |
 | doc/ | the datasheet, the model, the design review, the records of the runs outside CI, and the design failures in doc/failures/ |
