@@ -100,33 +100,9 @@ foreach row $rows {
 }
 set gaps [lrange $gaps 0 end-1]
 
-# Trunk positions
-set count [llength $trunk_order]
-set k 0
-foreach net $trunk_order {
-    if {$net ne "-"} {
-        set trunk_x($net) [expr {[i $trunk_pitch] * $k - [i $trunk_pitch] * ($count - 1) / 2}]
-        set trunk_lo($net) {}
-        set trunk_hi($net) {}
-    }
-    incr k
-}
-
-proc reach {net y} {
-    global trunk_lo trunk_hi
-    if {$trunk_lo($net) eq "" || $y < $trunk_lo($net)} { set trunk_lo($net) $y }
-    if {$trunk_hi($net) eq "" || $y > $trunk_hi($net)} { set trunk_hi($net) $y }
-}
-
-# Bands on metal2, each reaching the trunk of its net
-foreach band $bands {
-    lassign $band index net y left right width
-    if {![info exists trunk_x($net)]} { error "no trunk for $net" }
-    set x $trunk_x($net)
-    hwire m2 [expr {min($left, $x - 40)}] [expr {max($right, $x + 40)}] $y $width
-    via2 $x $y [expr {$width < 80 ? "wide" : "tall"}]
-    reach $net $y
-}
+# Trunks and the bands that reach them
+place_trunks $trunk_order $trunk_pitch
+draw_bands
 
 # a metal2 link along the net's gap from x to its trunk
 proc link {net x} {

@@ -1,4 +1,4 @@
-# Transistor rows of the layout scripts: units of the kit's generators side by side, with bands
+# Transistor rows of the layout scripts and the metal3 trunks that their bands reach
 
 proc size_of {dev} {
     global mos mos_size
@@ -193,4 +193,38 @@ proc draw_row {index devices dummies offset top} {
         }
     }
     return [list $left $right [expr {$top - $height}]]
+}
+
+# Vertical metal3 trunks at a fixed pitch, centred on the axis; "-" leaves a slot empty
+proc place_trunks {order pitch} {
+    global trunk_x trunk_lo trunk_hi
+    set count [llength $order]
+    set k 0
+    foreach net $order {
+        if {$net ne "-"} {
+            set trunk_x($net) [expr {[i $pitch] * $k - [i $pitch] * ($count - 1) / 2}]
+            set trunk_lo($net) {}
+            set trunk_hi($net) {}
+        }
+        incr k
+    }
+}
+
+proc reach {net y} {
+    global trunk_lo trunk_hi
+    if {$trunk_lo($net) eq "" || $y < $trunk_lo($net)} { set trunk_lo($net) $y }
+    if {$trunk_hi($net) eq "" || $y > $trunk_hi($net)} { set trunk_hi($net) $y }
+}
+
+# every band on metal2, reaching the trunk of its net
+proc draw_bands {} {
+    global bands trunk_x
+    foreach band $bands {
+        lassign $band index net y left right width
+        if {![info exists trunk_x($net)]} { error "no trunk for $net" }
+        set x $trunk_x($net)
+        hwire m2 [expr {min($left, $x - 40)}] [expr {max($right, $x + 40)}] $y $width
+        via2 $x $y [expr {$width < 80 ? "wide" : "tall"}]
+        reach $net $y
+    }
 }

@@ -19,6 +19,15 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "python"))
 
 
+def subcircuit_ports(name):
+    """The ports of .subckt NAME in spice/NAME.spice, in order."""
+    for line in (ROOT / "spice" / f"{name}.spice").read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    pytest.fail(f"spice/{name}.spice has no .subckt {name} line")
+
+
 def kit_models(corner="tt"):
     """A .lib line for the PDK's models, for decks whose fixtures hold kit devices."""
     root = os.environ.get("PDK_ROOT")

@@ -3,22 +3,14 @@
 import json
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import ROOT, subcircuit_ports
+
 SUPPLIES = ["vdd", "vddo", "vss"]
 DIRECTIONS = {"vdd": "inout", "vddo": "inout", "vss": "inout", "inp": "input", "inm": "input",
               "outp": "output", "outm": "output", "vocm": "input", "ibias": "input", "pd": "input"}
-
-
-def subcircuit_ports(name):
-    for line in (ROOT / "spice" / f"{name}.spice").read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", name]:
-            return words[2:]
-    pytest.fail(f"spice/{name}.spice has no .subckt {name} line")
 
 
 def read_module(frontend, defines, folder):

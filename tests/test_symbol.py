@@ -7,16 +7,7 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-
-
-def subcircuit_ports(name):
-    for line in (ROOT / "spice" / f"{name}.spice").read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", name]:
-            return words[2:]
-    pytest.fail(f"spice/{name}.spice has no .subckt {name} line")
+from conftest import CASES, ROOT, subcircuit_ports
 
 
 def netlist(schematic, folder):
