@@ -1,5 +1,6 @@
 """Configuration reading and reStructuredText pieces shared by the outside-CI sweep scripts."""
 
+import subprocess
 import textwrap
 import tomllib
 from pathlib import Path
@@ -27,3 +28,9 @@ def list_table(header, rows, widths=None):
     for cells in [header] + rows:
         text += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
     return text + [""]
+
+
+def commit_label():
+    """The commit that a page was made from, marked dirty if the tree had changes."""
+    found = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return found.stdout.strip() or "unknown"

@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from pages import ROOT, list_table, load, paragraph
+from pages import ROOT, commit_label, list_table, load, paragraph
 
 SWEEP = ROOT / "build" / "rz-sweep"
 RECORD = ROOT / "doc" / "rz_sweep.rst"
@@ -246,10 +246,12 @@ def record(path, corner_table, width, drawn, sized, results):
         from the step column, which is the worst of 0.85 V and 0.95 V. err_pct is the model
         against its own transistor run, and the sign-off row holds it to {ERR_LIMIT}%.""")
     lines += paragraph(width=88, words=f"""
-        The figures come from the schematic (xschem netlists with the kit's junction areas and
-        estimated wire loads). Each value has its own copy of the project under build/rz-sweep/,
+        The figures come from the schematic: the netlists that LVS reads, which are the xschem
+        netlists with the kit's junction areas but without their wire-load estimates, since every
+        cell of the configuration is drawn. Each value has its own copy of the project under build/rz-sweep/,
         in which only the length of Rz1 and Rz2 is changed and the netlists are built again.
-        This page was written by ``{COMMAND}``, which runs scripts/rz_sweep.py outside CI.
+        This page was written by ``{COMMAND}`` at commit {commit_label()}, which runs scripts/rz_sweep.py
+        outside CI.
         It ran each testbench at each corner in each copy with""")
     lines += [".. code-block:: sh", "", "   " + " ".join(signoff_command(Run(0, "CORNER", "BENCH"))), ""]
 

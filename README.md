@@ -229,8 +229,7 @@ them.
 
 The project needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice, Magic, Yosys, KLayout's
 Python module (`$PYTHON_EXE`) and `signoff`, the sign-off command installed on the build
-machines, which runs DRC, LVS and the extraction of the drawn cells itself. Its last line is
-its verdict, and only SIGNOFF PASS is signed off. Python 3 with NumPy and pytest runs the
+machines, which runs DRC, LVS and the extraction of the drawn cells itself. Python 3 with NumPy and pytest runs the
 extractors and the unit tests, Matplotlib draws the datasheet's curves and the plots of the
 model sweeps, and the Makefile installs all three from PyPI.
 
