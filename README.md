@@ -31,81 +31,103 @@ supply do, and the cascodes take up the rest of the window below vo1.
 
 ## Results
 
-The figures below come from the run of `bash .ci/run` in a fresh clone of commit ef69177
-on 2026-12-25 (`signoff run` on both configurations, whose tables are
-build/signoff/eupnea/spec/table.md and build/signoff/ed_core/spec/table.md); both ended
-SIGNOFF PASS, and the run took 334 s on 8 cores. Each row is the worst case over the
-eleven corners of the sign-off configuration (the locked tt, slow, fast and slow_cold, six
-crossings where an earlier run had missed: sf_hot, fs_hot, fast_hot, fs_cold,
-fast_high_passives and slow_high_supply, and fast_hot_high, ff at 1.98 V and 125 C with
-res and cap low, for leakage), at the source common modes the row names.
+The figures below come from `make signoff` (`signoff run` on every configuration in
+signoff/) at commit 0feb6e3 on 2026-12-25, whose tables are
+build/signoff/NAME/spec/table.md; all five configurations ended SIGNOFF PASS. The
+whole-circuit rows are the worst case over the twelve corners of signoff/eupnea.toml: the
+locked tt, slow, fast and slow_cold, six crossings where an earlier run had missed (sf_hot,
+fs_hot, fast_hot, fs_cold, fast_high_passives and slow_high_supply), and two for leakage
+at 1.98 V and 125 C with res and cap low (fast_hot_high, ff, and fs_hot_high, fs, where
+the lvt PMOS devices leak most), at the source common modes that each row names.
 
-The Source column says what was simulated. "Extracted" means the drawn core with its
-extracted wiring capacitance, inside the schematic bias block and resistor network; the
-testbenches around eupnea_drive (step, loop, aol, idle, noise, startup, thd, model, pd,
-wake) all see it. "Schematic" means cm1, cm2, headroom and stage_ac, which compose the core from its
-xschem leaves, with wire-load estimates taken from the extraction, and rnet, which
-simulates the resistor network alone. "Model" is the Python
-model of python/eupnea/model.py, with its parameters measured on the extracted core at the
-same corner.
+The Source column says what was simulated. "Extracted" means the three drawn cells,
+ed_core, ed_bias and ed_rnet, each with its own extracted wiring capacitance, as every
+testbench around eupnea_drive sees them (rnet holds the extracted network alone).
+"Schematic core" means cm1, cm2, headroom and stage_ac, which compose the core from its
+xschem leaves, with wire-load estimates taken from the extraction, around the extracted
+bias block and network. "Macro" means the whole macro extracted as one netlist, with the
+straps between its cells. "Model" is the Python model of python/eupnea/model.py, with its
+parameters measured on the extracted cells at the same corner.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
 | function_tt: gain from the settled step, tt | -4.2 to -3.8 V/V | -3.948 | tt | extracted | met |
-| function: gain, source common mode 0.85 V and 0.95 V | -4.2 to -3.8 V/V | -3.938 | fast_hot, 0.85 V | extracted | met |
-| settling: 0.1% of a 1.2 Vppd step, both edges | 100 ns or less | 51.6 ns | sf_hot, 0.95 V | extracted | met |
-| pm_differential: differential loop phase margin | 55 deg or more | 65.9 deg | fs_cold, 0.85 V | extracted | met |
-| pm_cm_first: first-stage common-mode loop | 45 deg or more | 78.9 deg | fast_hot_high | schematic | met |
-| pm_cm_output: output common-mode loop | 45 deg or more | 61.1 deg | fs_cold | schematic | met |
+| function: gain, source common mode 0.85 V and 0.95 V | -4.2 to -3.8 V/V | -3.934 | fs_hot_high, 0.85 V | extracted | met |
+| settling: 0.1% of a 1.2 Vppd step, both edges | 100 ns or less | 50.7 ns | sf_hot, 0.95 V | extracted | met |
+| pm_differential: differential loop phase margin | 55 deg or more | 67.2 deg | fs_cold, 0.85 V | extracted | met |
+| pm_cm_first: first-stage common-mode loop | 45 deg or more | 77.0 deg | fs_hot_high | schematic core | met |
+| pm_cm_output: output common-mode loop | 45 deg or more | 60.8 deg | fs_hot_high | schematic core | met |
 | startup: 1 us supply ramp to within 1 mV | 5 us or less | 1.26 us | slow_cold | extracted | met |
-| dc_gain: loaded open-loop DC gain | 60 dB or more | 66.0 dB | fs_hot, 0.85 V | extracted | met |
-| iq_output: M11 and M13, 30 mismatch samples a corner | 480 to 720 uA | 531.8 uA | slow_cold, sample 24 | extracted | met |
-| noise: input-referred at 1 MHz, 125 C | 25 nV/rtHz or less | 20.0 nV/rtHz | sf_hot | extracted | met |
+| dc_gain: loaded open-loop DC gain | 60 dB or more | 65.1 dB | fs_hot_high, 0.85 V | extracted | met |
+| iq_output: M11 and M13, 30 mismatch samples a corner | 480 to 720 uA | 534.3 uA | slow_cold, sample 18 | extracted | met |
+| noise: input-referred at 1 MHz, 125 C | 25 nV/rtHz or less | 20.0 nV/rtHz | fs_hot | extracted | met |
 | supply_current: tt, 1.8 V, 27 C | 1.8 mA or less | 1.03 mA | tt | extracted | met |
-| model_settling: model against transistors on 0.1% settling | 15% or less | 8.20% (model 25.0 ns, transistors 27.3 ns) | fast_hot | model and extracted | met |
-| thd (stretch): 1.2 Vppd, 100 kHz, slow | -70 dBc or better | -91.0 dBc | slow | extracted | met |
+| model_settling: model against transistors on 0.1% settling | 15% or less | 9.13% (model 19.8 ns, transistors 21.7 ns) | fs_cold | model and extracted | met |
+| thd (stretch): 1.2 Vppd, 100 kHz, slow | -70 dBc or better | -90.9 dBc | slow | extracted | met |
 | offset_sigma (stretch): 30 mismatch samples | 2 mV or less | 1.52 mV | tt | extracted | met |
-| headroom (project): least VDS - VDSAT in idle and the step, and VDSAT - VDS of the two conducting power-down switches | 50 mV or more | 65.2 mV | slow_cold, 0.85 V | schematic | met |
-| startup_state (project): final state after power-up | 20 mV or less | 6.2 mV | fs_cold | extracted | met |
-| cm_error_idle (project): output common mode at rest | 5 mV either way | 3.89 mV | slow_cold, 0.95 V | extracted | met |
-| cm_error_step (project): output common mode 100 ns after each edge | 5 mV either way | 3.94 mV | slow_cold, 0.95 V | extracted | met |
-| stage1_gain (project): loaded first-stage gain, slow and fast | 48 dB or more | 49.5 dB | slow | schematic | met |
-| stage2_gain (project): loaded output-stage gain, slow and fast | 18 dB or more | 24.9 dB | slow | schematic | met |
-| gain_network (project): -Rf/(Rin + 50 Ohm), 3 sigma about the mean of 30 mismatch samples | -4.2 to -3.8 V/V | -4.008 to -3.908 | tt | schematic | met |
-| pd_current_tt (project): vdd, vddo and ibias with pd high, tt | 1 uA or less | 0.0037 uA | tt | extracted | met |
-| pd_current (project): the same at every corner | 15 uA or less | 11.1 uA | fs_hot | extracted | met |
-| ibias_pd (project): current into the ibias pin with pd high | 0.1 uA or less | 0.0015 uA | sf_hot | extracted | met |
-| wakeup (project): after 5 us of power-down | 1 us or less | 399 ns | sf_hot, 0.95 V | extracted | met |
-| wakeup_short (project): after a 20 ns pd pulse | 1 us or less | 457 ns | slow_cold, 0.95 V | extracted | met |
-| wakeup_ramp (project): pd high through the supply ramp, final state | 20 mV or less | 6.2 mV | fs_cold, 0.85 V | extracted | met |
-| ed_core settling: the same row in the drawn core's own configuration | 100 ns or less | 50.2 ns | slow, 0.95 V | extracted | met |
+| headroom (project): least VDS - VDSAT in idle and the step, and VDSAT - VDS of the two conducting power-down switches | 50 mV or more | 60.6 mV | fs_hot_high, 0.85 V | schematic core | met |
+| startup_state (project): final state after power-up | 20 mV or less | 6.5 mV | fs_hot_high | extracted | met |
+| cm_error_idle (project): output common mode at rest | 5 mV either way | -4.09 mV | fs_hot_high, 0.85 V | extracted | met |
+| cm_error_step (project): output common mode 100 ns after each edge | 5 mV either way | -4.05 mV | fs_hot_high, 0.85 V | extracted | met |
+| stage1_gain (project): loaded first-stage gain, slow and fast | 48 dB or more | 49.5 dB | slow | schematic core | met |
+| stage2_gain (project): loaded output-stage gain, slow and fast | 18 dB or more | 24.9 dB | fast | schematic core | met |
+| gain_network (project): -Rf/(Rin + 50 Ohm), 3 sigma about the mean of 30 mismatch samples | -4.2 to -3.8 V/V | -3.997 to -3.913 | tt | extracted | met |
+| pd_current_tt (project): vdd, vddo and ibias with pd high, tt | 1 uA or less | 0.0038 uA | tt | extracted | met |
+| pd_current (project): the same at every corner | 15 uA or less | 13.2 uA | fs_hot_high | extracted | met |
+| ibias_pd (project): current into the ibias pin with pd high | 0.1 uA or less | 0.0016 uA | sf_hot | extracted | met |
+| wakeup (project): after 5 us of power-down | 1 us or less | 395 ns | sf_hot, 0.95 V | extracted | met |
+| wakeup_short (project): after a 20 ns pd pulse | 1 us or less | 466 ns | slow_cold, 0.95 V | extracted | met |
+| wakeup_ramp (project): pd high through the supply ramp, final state | 20 mV or less | 6.5 mV | fs_hot_high, 0.85 V | extracted | met |
+
+Each drawn cell and the macro also has a configuration of its own, with the locked row
+that holds it (the four locked corners, and for eupnea_drive the project's corners too):
+
+| Configuration | Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| ed_core | settling | 100 ns or less | 50.1 ns | slow, 0.95 V | extracted core | met |
+| ed_bias | iq_output, 30 mismatch samples | 480 to 720 uA | 568.1 to 652.4 uA | tt | extracted bias block and core | met |
+| ed_rnet | function | -4.2 to -3.8 V/V | -3.939 | fast, 0.85 V | extracted network and core | met |
+| eupnea_drive | settling | 100 ns or less | 50.2 ns | sf_hot, 0.95 V | macro | met |
+| eupnea_drive | peaking (project): closed-loop response over its value at 10 kHz | 0.5 dB or less | 0 dB | every corner | macro | met |
+| eupnea_drive | bandwidth (stretch): -3 dB of the closed-loop response | 11 MHz or more | 29.1 MHz | sf_hot, 0.95 V | macro | met |
+
+The locked iq_output row of ed_bias gives no corners, so signoff runs its 30 samples at tt
+only. The same current with the same extracted bias block is held at tt, slow, fast and
+slow_cold with 30 samples each by the whole-circuit row iq_output above. The closed loop
+shows no peaking at any corner: its response falls from its value at 10 kHz, so the
+largest value is the first.
 
 The datasheet (doc/datasheet.rst) gives every row with its minimum, typical and maximum,
-the error budget at the worst corner, the area of the drawn core and the main curves, all
+the error budget at the worst corner, the area of each drawn cell and the main curves, all
 generated from the same run by `make datasheet`. The model and how it was checked are
 described in doc/model.rst, and its runs away from the bench's load and source in
 doc/model_sweeps.rst.
 
-signoff labels the rows of the first table "met on the schematic", because ed_bias and
-ed_rnet are not drawn. ed_core passes DRC with zero errors, matches LVS and extracts
-1633 fF of wiring capacitance.
+Drawing the bias block and the network moved the rows that the specification wants on
+the extracted layout by little. The table compares the CI run at commit fc5cf89, with only
+the core drawn and the schematic bias block and network (with their wire-load estimates),
+against the run named above, over the eleven corners that both runs have; fs_hot_high,
+the new leakage corner, is worse for dc_gain (65.1 dB) and function (-3.934).
 
-The three rows that the specification wants on the extracted core moved by a few
-percent against the schematic. We ran them with `signoff run --only spec --items=ROW` at
-commit 57d97d0 (the circuit of ef69177), on a copy of signoff/eupnea.toml whose ed_core
-schematic lists the leaves with their wire-load estimates (build/netlist/) in place of the
-layout.
-
-| Row | Schematic, worst | Extracted, worst |
+| Row | Core drawn (fc5cf89) | All three drawn (0feb6e3) |
 |---|---|---|
-| settling | 48.0 ns (sf_hot) | 51.6 ns (sf_hot) |
-| pm_differential | 66.2 deg (fs_cold) | 65.9 deg (fs_cold) |
-| dc_gain | 66.9 dB (fs_hot) | 66.0 dB (fs_hot) |
+| settling | 51.6 ns (sf_hot) | 50.7 ns (sf_hot) |
+| pm_differential | 65.9 deg (fs_cold) | 67.2 deg (fs_cold) |
+| dc_gain | 66.0 dB (fs_hot) | 66.6 dB (fs_hot) |
+| function | -3.938 (fast_hot) | -3.938 (fast_hot) |
+| iq_output | 531.8 uA (slow_cold) | 534.3 uA (slow_cold) |
 
-ngspice reaches the operating point of the AC testbenches only through its transient
-fallback, which signoff notes for the loop bench. At fast the fallback's operating point
-of the loop bench agreed within 0.1 mV with the end of a 6 us transient of the same deck
-(vo1, vcmfb, tail and the outputs).
+The differential margin gained a degree because the extracted network holds 3.3 fF on
+each summing node where the schematic carried a 20 fF estimate of the strap to the core.
+Those straps are only in the macro's own extraction, which settles in 50.2 ns and shows no
+peaking.
+
+ngspice finds the operating point of the testbenches with the help of an initial guess
+(benches/initial_guess.spice) on the outputs and the ibias pin. Without it, at fast the
+gmin steps stalled in a state that only the shunt conductance holds up, and the thd
+testbench fell back to a transient operating point (failure note "Operating point at the
+fast corner"). With it, idle, aol, loop, thd and response converge on the first Newton
+solve, and step by source stepping.
 
 Everything that is not built or not met yet is listed in signoff/pending, which CI
 prints.
@@ -199,10 +221,10 @@ and every testbench around eupnea_drive simulates all three cells as extracted.
 
 | Cell | Script | Matching | Area | Wiring |
 |---|---|---|---|---|
-| ed_core | layout/ed_core.tcl | pair and cascodes common-centroid (ABBA); MC1, MC2, M11, M13 in two mirrored 1:4 rows; M3, M4 and M5, M12 and M14, the OTA pair and mirror each interdigitated with dummies | AREA_CORE um2 | WIRE_CORE fF |
-| ed_bias | layout/ed_bias.tcl | MB1 and MB2 interdigitated with dummies, MB3 in a well of its own, nothing over CF | AREA_BIAS um2 | WIRE_BIAS fF |
-| ed_rnet | layout/ed_rnet.tcl | ten units in one row with a dummy at each end, RF1 and RF2 sharing the row centre as their centroid, RIN2 and RIN1 on either side, the halves mirror images | AREA_RNET um2 | WIRE_RNET fF |
-| eupnea_drive | layout/eupnea_drive.tcl | places the three cells and joins them with straight straps | AREA_MACRO um2 | WIRE_MACRO fF |
+| ed_core | layout/ed_core.tcl | pair and cascodes common-centroid (ABBA); MC1, MC2, M11, M13 in two mirrored 1:4 rows; M3, M4 and M5, M12 and M14, the OTA pair and mirror each interdigitated with dummies | 23825 um2 | 1636 fF |
+| ed_bias | layout/ed_bias.tcl | MB1 and MB2 interdigitated with dummies, MB3 in a well of its own, nothing over CF | 1734 um2 | 132 fF |
+| ed_rnet | layout/ed_rnet.tcl | ten units in one row with a dummy at each end, RF1 and RF2 sharing the row centre as their centroid, RIN2 and RIN1 on either side, the halves mirror images | 836 um2 | 33 fF |
+| eupnea_drive | layout/eupnea_drive.tcl | places the three cells and joins them with straight straps | 40646 um2 | 2122 fF |
 
 The areas and wiring capacitances are CELL.area_um2 and CELL.wiring_fF of each cell's own
 configuration in the run named under Results.
@@ -218,7 +240,11 @@ vocm and the supplies on the left and pd, pdb, vss, vbn and vbp on the right.
 In the macro, ed_rnet sits over the core, centred on the tail trunk, so the vip, vim, outp
 and outm trunks run straight up into its bottom pins. vip and vim both start at the lower
 of the two pair ports and are equal in length and layer, and the whole macro's extraction
-gives them VIP_CAP fF and VIM_CAP fF (all of each net, inside the cells too). The bias lines
+gives them 37.5 fF and 38.4 fF (all of each net, inside the cells too). The core's own
+extraction holds 21.1 fF of that on each net and the network's 3.3 fF, so the straps and
+their coupling to the cells add about 13 fF to vip and 14 fF to vim, near the 20 fF aimed
+for and far from the 100 fF at which the differential margin would lose about 4 degrees
+at fs_cold. The bias lines
 leave the core through a channel under ed_rnet and ed_bias to the right, with a vss track
 under vbp and another between vbn and the pd lines, and rise into ed_bias in the order that
 keeps vbn between vss and vbp. vocm and the core supplies leave to the left. The supply
