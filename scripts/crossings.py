@@ -160,9 +160,9 @@ def main():
                       "(slow parts hot or cold at low supply, fast parts cold at high supply). Here we run "
                       "the sign-off benches (all but thd) once at the crossings that the specification's ranges also "
                       "allow, where a block can stop working without any locked corner showing it. The benches "
-                      "around eupnea_drive (step, loop, aol, idle, startup, noise) simulate the extracted core with "
-                      "the schematic bias and resistor network, while headroom, cm1 and cm2 compose the core from its "
-                      "schematic leaves. Every figure below comes from::")
+                      "around eupnea_drive (step, loop, aol, idle, startup, noise) simulate the three drawn cells as "
+                      "extracted, while headroom, cm1 and cm2 compose the core from its schematic leaves around the "
+                      "extracted bias block and network. Every figure below comes from::")
     text += [f"   signoff sim {CONFIG} BENCH --corner CORNER --samples 0", ""]
     text += paragraph(f"with ``--at vicm=0.85,0.95`` added for {', '.join(sorted(set(BENCHES) - swept))}, "
                       "whose rows name no source common mode of their own. The script reads the figures and "
