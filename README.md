@@ -197,11 +197,11 @@ mode, with no logic or clock.
 The outputs are then high-impedance, and the feedback network holds each one near its
 source voltage. Leakage of M11 and M13 lifts them a little where the PMOS devices are
 fast and hot: in the run named under Results the outputs rested between 0.857 V and
-1.074 V, and the IP drew 0.0037 uA at tt and at most 11.1 uA (fs_hot), almost all of it at
+1.074 V, and the IP drew 0.0038 uA at tt and at most 13.2 uA (fs_hot_high), almost all of it at
 vddo. The wake-up time runs from pd falling until the differential output stays within
-1.2 mV of its final value and the common mode within 5 mV of vocm. It was at most 399 ns
-after 5 us of power-down and 457 ns after a 20 ns pulse, at every corner and both source
-common modes (extracted core). A pd edge in the middle of an output step was run once
+1.2 mV of its final value and the common mode within 5 mV of vocm. It was at most 395 ns
+after 5 us of power-down and 466 ns after a 20 ns pulse, at every corner and both source
+common modes (extracted cells). A pd edge in the middle of an output step was run once
 outside CI (doc/pd_midstep.rst): the outputs stay inside the rails and wake up normally.
 
 ![wake-up](doc/plots/wakeup.png)
