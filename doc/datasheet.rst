@@ -21,10 +21,11 @@ resistive detector and a five-transistor OTA.
     ibias --[ bias ]--+                             |
     pd ------[ inv ]--+   [ cmfb: RCM, CCM, 5T OTA ]+ <- outp, outm, vocm
 
-The IP is the subcircuit eupnea_drive. It contains the drawn core ed_core (both stages and
-the output common-mode loop), the bias block ed_bias with the inverter for the pd pin, and
-the resistor network ed_rnet, which is one 4 kOhm res_high_po unit for each Rin and four in
-series for each Rf. The 2 pF loads in the diagram are the ADC's and are not part of the IP.
+The IP is the subcircuit eupnea_drive. It contains three drawn cells: the core ed_core (both
+stages and the output common-mode loop), the bias block ed_bias with the inverter for the pd
+pin, and the resistor network ed_rnet, which is one 4 kOhm res_high_po unit for each Rin and
+four in series for each Rf. The macro eupnea_drive places and straps them. The 2 pF loads
+in the diagram are the ADC's and are not part of the IP.
 
 Pins
 ----
@@ -118,17 +119,24 @@ no typical figure.
 
 The Source column says what was simulated:
 
-- extracted core: the drawn ed_core with its extracted wiring capacitance, inside the
-  schematic ed_bias and ed_rnet. Every testbench around eupnea_drive sees it.
-- schematic: the core composed from its xschem leaves with their estimated wire loads.
-  cm1, cm2, headroom and stage_ac are built this way, because they probe nodes inside
-  the core. The rnet testbench holds the resistor network ed_rnet alone, which is a
-  schematic cell.
-- model: the Python model of the amplifier, with its parameters from block simulations of
-  the extracted core at the same corner.
+- extracted: ed_core, ed_bias and ed_rnet as drawn, each the netlist that signoff extracts
+  from its layout, with its wiring capacitance. The schematic eupnea_drive only connects
+  them, so the wiring between the cells is not in these figures. Every testbench around
+  eupnea_drive sees this.
+- extracted ed_bias and ed_rnet: the core composed from its xschem leaves, with their
+  estimated wire loads, around the extracted bias block and network. cm1, cm2, headroom and
+  stage_ac are built this way, because they probe nodes inside the core.
+- extracted ed_rnet: the extracted resistor network alone, in the rnet testbench.
+- model and extracted: the Python model of the amplifier, with its parameters from block
+  simulations of the extracted cells at the same corner.
 
-Note that signoff itself labels every row "met on the schematic", because ed_bias and
-ed_rnet are not drawn.
+The label comes from the configuration, where a cell with a layout key is simulated as
+extracted, and from the cells that each testbench instantiates. Each testbench with a row
+simulates the following.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin sources
+   :end-before: .. end sources
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin performance
@@ -140,6 +148,22 @@ Each row measures the following.
    :start-after: .. begin conditions
    :end-before: .. end conditions
 
+Drawn cells
+~~~~~~~~~~~
+
+Each drawn cell also has a sign-off configuration of its own, which runs DRC, LVS and the
+extraction of its layout and judges the cell's row in the whole amplifier. The macro's
+run extracts eupnea_drive as one netlist, with the straps between the cells, and judges
+its settling, the peaking of the closed-loop response and, as a stretch row, its -3 dB
+bandwidth. The peaking row stands in for a phase margin, because no probe can break the
+loop inside one extracted netlist. A single pole settles to 0.1% in 100 ns from 11 MHz
+up, which sets the bandwidth row. Worst is the figure that each run's table gives, at the
+place in Where, and Values counts the figures of the row.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin cells
+   :end-before: .. end cells
+
 Error budget
 ------------
 
@@ -147,7 +171,7 @@ The budget gives the four errors that an ADC behind the driver sees, each at the
 where it is worst, and each also as a voltage at the output for the full 1.2 V step. The
 gain error, noise and settling error come from the model (python/eupnea/model.py) with the
 parameters that the model bench measured at each corner. The offset comes from the
-fixed-seed mismatch samples of the idle testbench on the extracted core, turned into a
+fixed-seed mismatch samples of the idle testbench on the extracted cells, turned into a
 3 sigma output offset by the model, and the resistor mismatch from the fixed-seed samples
 of the rnet testbench.
 
@@ -165,7 +189,7 @@ of the rnet testbench.
   the ADC band.
 - Settling error is what is left of the step 100 ns after the edge, as a fraction of the
   step, from the model's step response. The transistor figure of the same corner comes
-  from the step that the model bench runs on the extracted core.
+  from the step that the model bench runs on the extracted cells.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin budget
@@ -207,7 +231,7 @@ The model's linear part uses the measured loop gain T(jw), and its slewing uses 
 measured slew rates, so the 0.1% settling time comes out of one loop. The specification
 wants it within 15% of the extracted transistors. The table gives both settling times at
 every corner. The transistor figure comes from the step that the model bench runs on the
-extracted core, and err_pct is computed again from both and must match what the model
+extracted cells, and err_pct is computed again from both and must match what the model
 bench printed. The last column is the err_pct that signoff judged, where the run holds the
 model row.
 
@@ -338,9 +362,61 @@ its final value, so the closed loop settles well before the bias is exact.
 Layout
 ------
 
+Each cell is drawn in Magic by its own script under layout/, and the macro eupnea_drive
+places the three of them and straps them together (layout/eupnea_drive.tcl). The area,
+wiring capacitance and the DRC and LVS results of each come from its own run.
+
 .. include:: datasheet_tables.rst
    :start-after: .. begin area
    :end-before: .. end area
+
+.. figure:: eupnea_drive_layout.png
+
+   The macro eupnea_drive, from the GDS that ``make layout`` writes (``make picture``).
+
+The core fills the lower part of the macro. ed_rnet is placed over it with its own axis
+on the core's tail trunk, half-way between the vip and vim trunks, so the vip, vim, outp
+and outm trunks run straight up into the network's bottom pins on metal3. The vip and vim
+trunks both start from the lower of the two ports, so they have the same length on the same
+layer. ed_bias sits to the right of ed_rnet in the same row.
+
+Between the core's top edge and that row is a channel of metal4 tracks. The bias lines
+(vbp, vbn, pdb and pd) turn to the right there and rise to the bottom pins of ed_bias. A
+wide vss track runs below vbp, and a second vss track separates vbn from the pd lines.
+vocm and the core's supplies vdd and vddo turn to the left.
+
+The rails vddo, vdd and vss run on metal4 across the top and the bottom of the macro, and
+metal3 columns at the sides join each top rail to its bottom rail, vdd and vddo on the left
+and vss on the right. The pins are on the edges as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Pin
+     - Layer
+     - Edge
+   * - inp, inm
+     - metal4
+     - left, into ed_rnet
+   * - outp, outm
+     - metal4
+     - right, above the cells, outp over outm
+   * - vocm, ibias, pd
+     - metal3
+     - bottom
+   * - vdd, vddo, vss
+     - metal4
+     - rails at top and bottom, across the full width
+
+The summing nodes vip and vim are the nets that the feedback network and the input pair
+share. A difference in their capacitance unbalances the two halves of the loop at high
+frequency. Their totals come from the extraction of the whole macro, over every capacitor that
+touches each net.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin summing-nodes
+   :end-before: .. end summing-nodes
 
 .. figure:: ed_core_layout.png
 
@@ -359,9 +435,11 @@ Regenerating the tables
 
 The tables, the run statement and the curves are written into datasheet_tables.rst and
 plots/ by ``make datasheet``, which runs scripts/datasheet.py on a finished sign-off run of
-both configurations (build/signoff/eupnea and build/signoff/ed_core). The script checks
-that the committed inputs of both runs match the commit it names (HEAD, or
-``make datasheet COMMIT=...``). It also checks that the figures it computes again match
-those that signoff judged: the offset sigma, the 3 sigma range of the resistor network,
-err_pct, the power-down currents in the pd logs and the wake-up time of each plotted run
-folder. It stops with an error on a missing or garbled report, values file or run folder.
+every configuration, in build/signoff/eupnea and in the folders of ed_core, ed_bias, ed_rnet
+and eupnea_drive beside it. The script checks that the committed inputs of every run match
+the commit it names (HEAD, or ``make datasheet COMMIT=...``). It also checks that the
+figures it computes again match those that signoff judged: the offset sigma, the 3 sigma
+range of the resistor network, err_pct, the power-down currents in the pd logs, the
+wake-up time of each plotted run folder and the worst figure of each drawn cell's row. It
+stops with an error on a missing or garbled report, values file, table, extracted netlist
+or run folder.

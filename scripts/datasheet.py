@@ -23,9 +23,12 @@ from eupnea.tian import loop_gain, margins
 from eupnea.wrdata import DataError, read_json, read_text, read_wrdata
 
 CONFIG = "signoff/eupnea.toml"
-CORE_CONFIG = "signoff/ed_core.toml"
-RUN = ROOT / "build" / "signoff" / "eupnea"
-CORE_RUN = ROOT / "build" / "signoff" / "ed_core"
+RUNS = ROOT / "build" / "signoff"
+RUN = RUNS / "eupnea"
+# the configurations of the drawn cells, each named after the cell it signs off
+DRAWN = ("ed_core", "ed_bias", "ed_rnet", "eupnea_drive")
+MACRO = "eupnea_drive"
+SUMMING_NODES = ("vip", "vim")
 TABLES = ROOT / "doc" / "datasheet_tables.rst"
 PLOTS = ROOT / "doc" / "plots"
 COMMAND = "make datasheet"
@@ -102,21 +105,26 @@ def read_values(path):
     return found
 
 
-def read_statuses(path):
-    """The Row and Status columns of spec/table.md, by the row's description."""
+def read_table(path):
+    """spec/table.md as one dict of its columns for each row, keyed by the row's description."""
     lines = [line.strip() for line in read_text(path, "table").splitlines() if line.strip().startswith("|")]
     if len(lines) < 2:
         raise DataError(f"{path}: no table")
     header = [cell.strip() for cell in lines[0].strip("|").split("|")]
     if "Row" not in header or "Status" not in header:
         raise DataError(f"{path}: the table has no Row or no Status column")
-    statuses = {}
+    rows = {}
     for number, line in enumerate(lines[2:], 3):
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if len(cells) != len(header):
             raise DataError(f"{path}: table line {number}: {len(cells)} cells, expected {len(header)}")
-        statuses[cells[header.index("Row")]] = cells[header.index("Status")]
-    return statuses
+        rows[cells[header.index("Row")]] = dict(zip(header, cells))
+    return rows
+
+
+def read_statuses(path):
+    """The Status column of spec/table.md, by the row's description."""
+    return {about: row["Status"] for about, row in read_table(path).items()}
 
 
 def read_printed(path, name):
@@ -180,25 +188,140 @@ def check_inputs(report, commit, label):
         raise DataError(f"{label}: the report lists no committed inputs, so its commit cannot be checked")
 
 
-def sources(config):
-    """What each bench simulates: the model, the schematic leaves or the extracted core."""
-    drawn = any("layout" in cell for cell in config.get("cell", []) if cell.get("name") == "ed_core")
+def drawn_cells(config):
+    """The cells that CONFIG gives a layout, which signoff simulates as extracted."""
+    found = set()
+    library = config.get("library", {})
+    if "layout" in library:
+        found.update(library.get("cells", []))
+    found.update(cell["name"] for cell in config.get("cell", []) if "layout" in cell)
+    return found
+
+
+def deck_lines(path):
+    """The lines of a deck and of every file that it includes, with continuation lines joined."""
+    joined = []
+    for line in read_text(path, "deck").splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    found = []
+    for line in joined:
+        match = re.match(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.IGNORECASE)
+        if match:
+            found += deck_lines(Path(path).parent / match.group(1))
+        else:
+            found.append(line)
+    return found
+
+
+@dataclass
+class Subcircuit:
+    children: list
+    devices: int = 0
+
+
+def hierarchy(lines):
+    """The subcircuits that LINES define, and the cells that the top of the deck instantiates."""
+    cells, top, current, control = {}, Subcircuit([]), None, False
+    for line in lines:
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] in (".control", ".endc"):
+            control = words[0] == ".control"
+            continue
+        if control:
+            continue
+        if words[0] == ".subckt":
+            current = cells.setdefault(words[1], Subcircuit([]))
+            continue
+        if words[0] == ".ends":
+            current = None
+            continue
+        held = top if current is None else current
+        if words[0].startswith("x"):
+            names = [word for word in words[1:] if "=" not in word]
+            held.children.append(names[-1])
+        elif not words[0].startswith("."):
+            held.devices += 1
+    return top, cells
+
+
+def simulated(path, drawn):
+    """The project's cells that a deck simulates, as (extracted, schematic) sets of names."""
+    top, cells = hierarchy(deck_lines(ROOT / path))
+    extracted, schematic = set(), set()
+
+    # a drawn cell stops the descent, because signoff puts its extraction in place of all below it
+    def visit(name):
+        if name in drawn:
+            extracted.add(name)
+            return
+        if name not in cells:
+            return
+        cell = cells[name]
+        if cell.devices or any(child not in cells for child in cell.children):
+            schematic.add(name)
+        for child in cell.children:
+            visit(child)
+
+    for name in top.children:
+        visit(name)
+    if not extracted and not schematic:
+        raise DataError(f"{path}: the deck simulates none of the project's cells")
+    return extracted, schematic
+
+
+def source_label(extracted, schematic):
+    if not extracted:
+        return "schematic"
+    if not schematic and len(extracted) > 1:
+        return "extracted"
+    return "extracted " + " and ".join(sorted(extracted))
+
+
+@dataclass
+class Source:
+    bench: str
+    label: str
+    extracted: set
+    schematic: set
+
+
+def bench_sources(config):
+    """What each bench of CONFIG simulates: the model, schematic cells or extracted layouts."""
+    drawn = drawn_cells(config)
     found = {}
     for bench in config.get("bench", []):
         if "command" in bench:
-            found[bench["name"]] = "model and extracted core" if drawn else "model and schematic"
+            cells = set(bench.get("cell", []))
+            if not cells:
+                raise DataError(f"the {bench['name']} bench runs a command and names no cell")
+            extracted, schematic = cells & drawn, cells - drawn
+            label = "model and " + source_label(extracted, schematic)
+            found[bench["name"]] = Source(bench["name"], label, extracted, schematic)
             continue
-        deck = read_text(ROOT / bench["deck"], "deck")
-        flags = re.IGNORECASE | re.MULTILINE
-        composed = re.search(r"^\s*\.include\s+leaves\.spice\s*$", deck, flags)
-        # a deck with neither the IP nor the core (rnet) simulates schematic cells alone
-        core = (re.search(r"^\s*\.include\s+dut\.spice\s*$", deck, flags)
-                or re.search(r"^\s*x\S*\s.*\sed_core\s*$", deck, flags))
-        if composed or not core or not drawn:
-            found[bench["name"]] = "schematic"
-        else:
-            found[bench["name"]] = "extracted core"
+        extracted, schematic = simulated(bench["deck"], drawn)
+        found[bench["name"]] = Source(bench["name"], source_label(extracted, schematic), extracted, schematic)
     return found
+
+
+def sources(config):
+    """The Source label of each bench of CONFIG."""
+    return {name: source.label for name, source in bench_sources(config).items()}
+
+
+def sources_table(config, found):
+    body = []
+    for source in found.values():
+        rows = [spec["name"] for spec in config["spec"] if spec["figure"].split(".")[0] == source.bench]
+        if not rows:
+            continue
+        body.append([source.bench, ", ".join(rows),
+                     ", ".join(sorted(source.extracted)) or "none", ", ".join(sorted(source.schematic)) or "none"])
+    return list_table(["Testbench", "Rows", "Extracted", "Schematic"], body, "14 40 24 22")
 
 
 # performance table
@@ -254,6 +377,16 @@ class Row:
     count: int = 0
 
 
+def locked_rows(config):
+    """The rows of the locked limits files that CONFIG includes."""
+    includes = config.get("include", [])
+    names = [includes] if isinstance(includes, str) else includes
+    limits = [name for name in names if name.endswith(".limits.toml")]
+    if not limits:
+        raise DataError(f"{CONFIG} includes no locked limits file")
+    return {spec["name"] for name in limits for spec in load(name).get("spec", [])}
+
+
 def performance(config, locked, values, statuses, benches):
     rows = []
     for spec in config["spec"]:
@@ -297,6 +430,214 @@ def performance_table(rows):
 
 def conditions_table(rows):
     return list_table(["Row", "Measured"], [[row.name, row.about] for row in rows], "20 80")
+
+
+# the drawn cells' own runs
+
+@dataclass
+class Run:
+    name: str
+    config: dict
+    report: dict
+    values: list
+    table: dict
+
+    @property
+    def path(self):
+        return f"signoff/{self.name}.toml"
+
+    @property
+    def folder(self):
+        return RUNS / self.name
+
+
+def read_run(name, commit):
+    """The run of signoff/NAME.toml in build/signoff/NAME, checked against COMMIT."""
+    folder = RUNS / name
+    report = read_report(folder / "report.json")
+    check_inputs(report, commit, f"signoff/{name}.toml")
+    return Run(name, load(f"signoff/{name}.toml"), report, read_values(folder / "spec" / "values.csv"),
+               read_table(folder / "spec" / "table.md"))
+
+
+@dataclass
+class OwnRow:
+    cell: str
+    name: str
+    limit: str
+    unit: str
+    worst: Value
+    count: int
+    corners: list
+    source: str
+    status: str
+    stretch: bool
+    spec: dict
+
+
+def corner_order(config, names):
+    order = [corner["name"] for corner in config["corner"]]
+    return sorted(names, key=lambda name: order.index(name) if name in order else len(order))
+
+
+def own_rows(run):
+    """Each row of a drawn cell's run with the worst figure and the place that its table gives."""
+    benches = sources(run.config)
+    rows = []
+    for spec in run.config["spec"]:
+        name, about = spec["name"], spec.get("about", spec["name"])
+        if about not in run.table:
+            raise DataError(f"{run.folder}: row {name} is not in the run's table")
+        line = run.table[about]
+        bench = spec["figure"].split(".")[0]
+        if bench not in benches:
+            raise DataError(f"{run.path}: row {name} reads the bench {bench}, which it does not have")
+        own = [value for value in run.values if value.row == name]
+        if not own:
+            raise DataError(f"{run.folder}: the values file has no figure of the row {name}")
+
+        # the table rounds, so the worst figure is the value at the place that the table names
+        where = line.get("Where", "")
+        at = [value for value in own if value.where == where]
+        try:
+            printed = float(line.get("Worst", ""))
+        except ValueError:
+            raise DataError(f"{run.folder}: row {name}: worst figure {line.get('Worst')!r} "
+                            f"is not a number") from None
+        if len(at) != 1 or not math.isclose(at[0].value, printed, rel_tol=1e-3, abs_tol=1e-12):
+            raise DataError(f"{run.folder}: row {name}: the table gives {printed:g} at {where!r}, "
+                            f"which the values file does not hold once")
+        corners = corner_order(run.config, {value.corner for value in own})
+        rows.append(OwnRow(run.name, name, limit_text(spec), spec.get("unit", ""), at[0], len(own), corners,
+                           benches[bench], status_text(line["Status"]), bool(spec.get("stretch")), spec))
+    return rows
+
+
+def own_rows_table(rows):
+    body = []
+    for row in rows:
+        label = f"{row.name} (stretch)" if row.stretch else row.name
+        body.append([row.cell, label, row.limit, number(row.worst.value), row.unit, row.worst.where,
+                     str(row.count), row.source, row.status])
+    return list_table(["Cell", "Row", "Limit", "Worst", "Unit", "Where", "Values", "Source", "Status"], body,
+                      "13 12 12 9 7 15 8 15 9")
+
+
+def listing(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def samples_text(rows, config, values, benches):
+    """How the sampled rows of the drawn cells' runs compare with the same row of the whole circuit."""
+    words = []
+    for row in rows:
+        samples = row.spec.get("samples")
+        if not samples:
+            continue
+        sentence = (f"The {row.name} row of {row.cell} draws {samples} mismatch samples at "
+                    f"{listing(row.corners)}")
+        if "corners" not in row.spec:
+            sentence += ", because the row names no corners, and signoff then draws its samples at tt only"
+        words.append(sentence + ".")
+        mine = [spec for spec in config["spec"] if spec["name"] == row.name and spec["figure"] == row.spec["figure"]]
+        if not mine:
+            continue
+        whole = [value for value in values if value.row == row.name]
+        if not whole:
+            raise DataError(f"the run has no values of the row {row.name}")
+        found = corner_order(config, {value.corner for value in whole})
+        bench = benches[row.spec["figure"].split(".")[0]]
+        shared = row.spec.get("cell")
+        words.append(f"The {row.name} row of the whole circuit runs {mine[0].get('samples', 1)} samples at each "
+                     f"of {listing(found)}" + (f" with the same extracted {shared}" if shared in bench.extracted
+                                                 else "")
+                     + f", {len(whole)} values from {number(min(value.value for value in whole))} to "
+                       f"{number(max(value.value for value in whole))} {row.unit}.")
+    return paragraph(" ".join(words)) if words else []
+
+
+# area and the summing nodes
+
+@dataclass
+class Area:
+    cell: str
+    area: float
+    wiring: float
+    drc: str
+    lvs: str
+
+
+def cell_area(run, cell):
+    """The area, wiring capacitance and DRC and LVS results of CELL in its own run."""
+    figures = []
+    for name in (f"{cell}.area_um2", f"{cell}.wiring_fF"):
+        value = run.report["figures"].get(name)
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise DataError(f"{run.folder / 'report.json'}: no figure {name}")
+        figures.append(float(value))
+    results = []
+    for check in ("drc", "lvs"):
+        entry = run.report["checks"].get(check)
+        if not isinstance(entry, dict):
+            raise DataError(f"{run.folder / 'report.json'}: no {check} check")
+        items = [item for item in entry.get("items", []) if item.get("name") == cell]
+        if len(items) != 1 or "text" not in items[0] or "status" not in items[0]:
+            raise DataError(f"{run.folder / 'report.json'}: no {check} result of {cell}")
+        results.append(f"{items[0]['status']} ({items[0]['text']})")
+    return Area(cell, *figures, *results)
+
+
+def area_table(areas):
+    body = [[item.cell, f"{item.area:.0f}", f"{item.wiring:.0f}", item.drc, item.lvs, f"signoff/{item.cell}.toml"]
+            for item in areas]
+    return list_table(["Cell", "Area (um2)", "Wiring (fF)", "DRC", "LVS", "Run"], body, "14 11 11 18 26 20")
+
+
+SCALES = {"": 1e15, "f": 1.0, "p": 1e3}
+
+
+def net_capacitance(path, nets):
+    """Each net's total in fF over every capacitor of an extracted netlist that touches it."""
+    totals = {net: 0.0 for net in nets}
+    touched = {net: 0 for net in nets}
+    joined = []
+    for line_number, line in enumerate(read_text(path, "extracted netlist").splitlines(), 1):
+        if line.startswith("+") and joined:
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:])
+        else:
+            joined.append((line_number, line))
+    capacitors = 0
+    for line_number, line in joined:
+        words = line.split()
+        if not words or words[0][0] not in "Cc":
+            continue
+        if len(words) != 4:
+            raise DataError(f"{path}: line {line_number}: expected a capacitor's name, two nodes and a value")
+        match = re.fullmatch(rf"({NUMBER})([fp]?)", words[3], re.IGNORECASE)
+        if not match:
+            raise DataError(f"{path}: line {line_number}: capacitance {words[3]!r} is not a number in F, fF or pF")
+        value = float(match.group(1)) * SCALES[match.group(2).lower()]
+        capacitors += 1
+        for net in nets:
+            if net in (words[1], words[2]):
+                totals[net] += value
+                touched[net] += 1
+    if not capacitors:
+        raise DataError(f"{path}: the netlist holds no capacitors")
+    missing = [net for net in nets if not touched[net]]
+    if missing:
+        raise DataError(f"{path}: no capacitor touches the net {missing[0]}")
+    return totals
+
+
+def summing_text(totals, path):
+    (first, one), (second, other) = totals.items()
+    return paragraph(
+        f"The extraction of the whole macro ({path}) gives {one:.1f} fF on {first} and {other:.1f} fF "
+        f"on {second}, over every capacitor that touches each net, the coupling between them included. "
+        f"The difference is {one - other:+.1f} fF ({first} against {second}), "
+        f"{100 * abs(one - other) / ((one + other) / 2):.1f} % of their mean.")
 
 
 # model corners
@@ -520,7 +861,8 @@ def gain_rows(gain, spread):
     return rows
 
 
-def budget_text(picks, corners, samples, values, conditions, spread, network_source):
+def budget_text(picks, corners, samples, values, conditions, spread, network_source, step_source,
+                transistor_source):
     by_name = {corner.name: corner for corner in corners}
     gain_corner = picks["gain"].corner
     gain = model.gain_error(by_name[gain_corner].params, NOMINAL_GAIN)
@@ -560,7 +902,7 @@ def budget_text(picks, corners, samples, values, conditions, spread, network_sou
     if measured:
         farthest = max(measured, key=lambda value: abs(value.value / NOMINAL_GAIN - 1))
         words[-1] += (f" The step testbench measures a gain of {farthest.value:.4f} there "
-                      f"({farthest.where}, extracted core), {100 * (farthest.value / NOMINAL_GAIN - 1):.3f} % "
+                      f"({farthest.where}, {step_source}), {100 * (farthest.value / NOMINAL_GAIN - 1):.3f} % "
                       f"from -4.")
     elsewhere = (f" The samples are drawn at {spread.corner} only, and the same relative spread is taken at "
                  f"{gain_corner}, because the kit gives the mismatch of res_high_po as a fraction of the "
@@ -599,7 +941,7 @@ def budget_text(picks, corners, samples, values, conditions, spread, network_sou
     if slowest == settle.name:
         words[-1] += " It is also the corner where the step testbench settles slowest."
     if settle.transistor_residue is not None:
-        words[-1] += (f" The transistor step of the same model bench folder (extracted core) leaves "
+        words[-1] += (f" The transistor step of the same model bench folder ({transistor_source}) leaves "
                       f"{settle.transistor_residue * 1e6:.3g} ppm.")
     else:
         words[-1] += " The model bench folder of that corner holds no transistor step."
@@ -870,7 +1212,7 @@ def save(pyplot, canvas, name, description):
     return path
 
 
-def plot_step(run, picked, values, label):
+def plot_step(run, picked, values, source, label):
     settle = by_corner(values, "settling")
     pyplot, canvas = figure((6.4, 3.2))
     axes = [canvas.add_subplot(1, 2, index) for index in (1, 2)]
@@ -894,10 +1236,10 @@ def plot_step(run, picked, values, label):
         axis.grid(True, which="major", linewidth=0.3)
     axes[0].set_ylabel("|error| / step")
     axes[1].legend(fontsize=7)
-    return save(pyplot, canvas, "step_error.png", f"Settling error of the step testbench, extracted core, {label}")
+    return save(pyplot, canvas, "step_error.png", f"Settling error of the step testbench, {source}, {label}")
 
 
-def plot_loop(run, picked, values, label):
+def plot_loop(run, picked, values, source, label):
     margin = by_corner(values, "pm_differential", larger_is_worse=False)
     pyplot, canvas = figure((6.4, 4.0))
     magnitude, phase = canvas.add_subplot(2, 1, 1), canvas.add_subplot(2, 1, 2)
@@ -921,10 +1263,10 @@ def plot_loop(run, picked, values, label):
         axis.set_xlim(1e3, 1e9)
         axis.tick_params(labelsize=8)
         axis.grid(True, which="major", linewidth=0.3)
-    return save(pyplot, canvas, "loop_gain.png", f"Differential loop gain by Tian's method, extracted core, {label}")
+    return save(pyplot, canvas, "loop_gain.png", f"Differential loop gain by Tian's method, {source}, {label}")
 
 
-def plot_noise(corners, picked, label):
+def plot_noise(corners, picked, source, label):
     by_name = {corner.name: corner for corner in corners}
     pyplot, canvas = figure((6.4, 3.2))
     axis = canvas.add_subplot(1, 1, 1)
@@ -940,7 +1282,7 @@ def plot_noise(corners, picked, label):
     axis.tick_params(labelsize=8)
     axis.grid(True, which="major", linewidth=0.3)
     axis.legend(fontsize=7)
-    return save(pyplot, canvas, "input_noise.png", f"Input-referred noise spectrum, extracted core, {label}")
+    return save(pyplot, canvas, "input_noise.png", f"Input-referred noise spectrum, {source}, {label}")
 
 
 def plot_wake(traces, label):
@@ -980,23 +1322,24 @@ def section(name, lines):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="datasheet", description=__doc__.splitlines()[0])
-    parser.add_argument("--commit", default="HEAD", help="the commit that the sign-off run was made of")
+    parser.add_argument("--commit", default="HEAD", help="the commit that the sign-off runs were made of")
     args = parser.parse_args(argv)
 
     try:
         commit = commit_of(args.commit)
         report = read_report(RUN / "report.json")
-        core = read_report(CORE_RUN / "report.json")
         check_inputs(report, commit, CONFIG)
-        check_inputs(core, commit, CORE_CONFIG)
         values = read_values(RUN / "spec" / "values.csv")
         statuses = read_statuses(RUN / "spec" / "table.md")
+        runs = [read_run(name, commit) for name in DRAWN]
 
         config = load(CONFIG)
-        locked = {spec["name"] for spec in load(config["include"]).get("spec", [])}
+        locked = locked_rows(config)
         conditions = {corner["name"]: corner for corner in config["corner"]}
-        benches = sources(config)
+        found = bench_sources(config)
+        benches = {name: source.label for name, source in found.items()}
         rows = performance(config, locked, values, statuses, benches)
+        cells = [row for run in runs for row in own_rows(run)]
 
         corners = model_corners(RUN, list(conditions))
         for corner in corners:
@@ -1015,46 +1358,46 @@ def main(argv=None):
         order = release_names(config)
         long_name, short_name = release_of(config, "wakeup"), release_of(config, "wakeup_short")
 
-        figures = {}
-        for name in ("ed_core.area_um2", "ed_core.wiring_fF"):
-            if not isinstance(core["figures"].get(name), (int, float)):
-                raise DataError(f"{CORE_RUN / 'report.json'}: no figure {name}")
-            figures[name] = core["figures"][name]
-        checks = {}
-        for name in ("drc", "lvs"):
-            check = core["checks"].get(name)
-            if not isinstance(check, dict) or not check.get("items"):
-                raise DataError(f"{CORE_RUN / 'report.json'}: no {name} check")
-            checks[name] = (check["status"], "; ".join(item["text"] for item in check["items"]))
+        areas = [cell_area(run, run.name) for run in runs]
+        extraction = RUNS / MACRO / "netlists" / f"{MACRO}.spice"
+        summing = net_capacitance(extraction, SUMMING_NODES)
 
         run_label = f"signoff run at commit {commit}"
         picked = plot_corners(values)
-        step_plot = plot_step(RUN, picked, values, run_label)
-        loop_plot = plot_loop(RUN, picked, values, run_label)
-        noise_plot = plot_noise(corners, picked, run_label)
+        step_plot = plot_step(RUN, picked, values, benches["step"], run_label)
+        loop_plot = plot_loop(RUN, picked, values, benches["loop"], run_label)
+        noise_plot = plot_noise(corners, picked, benches["model"], run_label)
 
         plotted, held = {}, {}
         shown = wake_corners(values)
         for name in shown:
             place = wakes["wakeup"][name]
             path = RUN / "spec" / "wake" / place.folder / "wake.txt"
-            found = releases(path, order)
-            plotted[place.where] = released(found, long_name, path)
+            found_releases = releases(path, order)
+            plotted[place.where] = released(found_releases, long_name, path)
             check_wake(plotted[place.where], place, path)
             if name == "tt":
-                held = {"wakeup": found[long_name].held,
-                        "wakeup_short": released(found, short_name, path).held}
+                held = {"wakeup": found_releases[long_name].held,
+                        "wakeup_short": released(found_releases, short_name, path).held}
         wake_plot = plot_wake(plotted, f"{benches['wake']}, {run_label}")
     except DataError as error:
         sys.stderr.write(f"datasheet: error: {error}\n")
         return 1
 
     in_run = bool(judged)
-    intro = (f"The figures come from ``signoff run {CONFIG}`` (signoff {report['version']}, verdict "
-             f"{report['verdict']}) and ``signoff run {CORE_CONFIG}`` (verdict {core['verdict']}), both on "
-             f"commit {commit}, whose committed inputs match the hashes in both reports.")
-    if report["not_run"]:
-        intro += f" The run lists as not run: {', '.join(map(str, report['not_run']))}."
+    configs = [CONFIG] + [run.path for run in runs]
+    intro = (f"The figures come from ``signoff run`` of {listing(configs)}, all on commit {commit}, whose "
+             f"committed inputs match the hashes in every report. The run of {CONFIG} (signoff "
+             f"{report['version']}) has the verdict {report['verdict']}, and the runs of the drawn cells "
+             f"have " + ", ".join(f"{run.report['verdict']} ({run.name})" for run in runs) + ".")
+    qualified = sorted({status for status in statuses.values()
+                        if status not in ("met", "met (stretch)") and status.startswith("met")})
+    if qualified:
+        intro += f" signoff labels rows of the whole circuit {' and '.join(map(repr, qualified))}."
+    for run in [None] + runs:
+        listed = (report if run is None else run.report)["not_run"]
+        if listed:
+            intro += f" The run of {CONFIG if run is None else run.path} lists as not run: {', '.join(map(str, listed))}."
     if in_run:
         intro += " The model figures come from the model bench folders of the same run."
     else:
@@ -1062,30 +1405,37 @@ def main(argv=None):
                   "bench folders that were placed in it afterwards and are not part of it.")
 
     origin = "" if in_run else ", with model bench folders from another run"
-    lines = [f".. Generated by scripts/datasheet.py ({COMMAND}) from the signoff run of {CONFIG} and "
-             f"{CORE_CONFIG} at commit {commit}{origin}. Run it again rather than editing this file.", ""]
+    lines = [f".. Generated by scripts/datasheet.py ({COMMAND}) from the signoff runs of "
+             f"{', '.join(configs)} at commit {commit}{origin}. Run it again rather than editing this file.", ""]
     lines += section("run", paragraph(intro))
+    lines += section("sources", sources_table(config, found))
     lines += section("performance", performance_table(rows))
     lines += section("conditions", conditions_table(rows))
+    lines += section("cells", own_rows_table(cells) + samples_text(cells, config, values, found))
     lines += section("budget", budget_text(picks, corners, samples, values, conditions, spread,
-                                           benches["rnet"]))
-    drc, lvs = checks["drc"], checks["lvs"]
-    lines += section("area", paragraph(
-        f"The drawn core measures {figures['ed_core.area_um2']:.0f} um2 (ed_core.area_um2). "
-        f"DRC: {drc[0]} ({drc[1]}). LVS: {lvs[0]} ({lvs[1]}). The extraction finds "
-        f"{figures['ed_core.wiring_fF']:.0f} fF of wiring capacitance (ed_core.wiring_fF)."))
+                                           benches["rnet"], benches["step"],
+                                           benches["model"].removeprefix("model and ")))
+    macro = next(item for item in areas if item.cell == MACRO)
+    placed = sum(item.area for item in areas if item.cell != MACRO)
+    lines += section("area", area_table(areas) + paragraph(
+        f"Each figure comes from the extracted layout in the cell's own run. The three cells take "
+        f"{placed:.0f} um2, or {100 * placed / macro.area:.0f} % of the macro's {macro.area:.0f} um2, "
+        f"and the rest holds the channel, the straps, the rails and the gaps between them. The wiring "
+        f"figure of {MACRO} is all "
+        f"of the extracted capacitance of the macro, the wiring inside the cells included."))
+    lines += section("summing-nodes", summing_text(summing, extraction.relative_to(ROOT).as_posix()))
     lines += section("agreement", agreement_table(corners, judged))
     model_label = "the model bench folders of this run" if in_run else "model bench folders placed in this run"
     lines += section("step-plot", image(step_plot, (
-        f"Settling error of the step testbench at {', '.join(picked)}, extracted core, {run_label}. "
+        f"Settling error of the step testbench at {', '.join(picked)}, {benches['step']}, {run_label}. "
         f"Each corner is shown at the source common mode where it settles slowest. "
         f"The dashed line is the 0.1% band.")))
     lines += section("loop-plot", image(loop_plot, (
-        f"Differential loop gain T by Tian's method at {', '.join(picked)}, extracted core, {run_label}, "
+        f"Differential loop gain T by Tian's method at {', '.join(picked)}, {benches['loop']}, {run_label}, "
         f"each at the source common mode with the least phase margin.")))
     lines += section("noise-plot", image(noise_plot, (
         f"Input-referred noise at {', '.join(picked)}, each at its own temperature, with the resistors "
-        f"and the 50 Ohm source, extracted core, from {model_label}. The grey band is the ADC band "
+        f"and the 50 Ohm source, {benches['model']}, from {model_label}. The grey band is the ADC band "
         f"of the error budget.")))
 
     lines += section("power-down", power_down_text(leakages, typical, config, conditions, benches["pd"]))

@@ -77,11 +77,140 @@ def test_run_without_committed_inputs_fails():
 
 def test_sources_of_the_benches():
     found = datasheet.sources(datasheet.load(datasheet.CONFIG))
-    assert found["step"] == found["loop"] == found["noise"] == "extracted core"
-    assert found["cm1"] == found["headroom"] == found["stage_ac"] == "schematic"
-    assert found["model"] == "model and extracted core"
-    assert found["pd"] == found["wake"] == "extracted core"
-    assert found["rnet"] == "schematic"
+    assert found["step"] == found["loop"] == found["noise"] == found["pd"] == found["wake"] == "extracted"
+    assert found["cm1"] == found["headroom"] == found["stage_ac"] == "extracted ed_bias and ed_rnet"
+    assert found["model"] == "model and extracted"
+    assert found["rnet"] == "extracted ed_rnet"
+
+
+def test_sources_of_the_drawn_cells_runs():
+    assert datasheet.sources(datasheet.load("signoff/ed_core.toml")) == {"step": "extracted ed_core"}
+    assert datasheet.sources(datasheet.load("signoff/ed_bias.toml")) == {"idle": "extracted ed_bias and ed_core"}
+    found = datasheet.sources(datasheet.load("signoff/eupnea_drive.toml"))
+    assert found == {"step": "extracted eupnea_drive", "response": "extracted eupnea_drive"}
+
+
+def test_drawn_cells_from_the_library_and_the_cells():
+    config = {"library": {"cells": ["ed_rnet"], "layout": "build/layout/ed_rnet.gds"},
+              "cell": [{"name": "ed_core", "layout": "build/layout/ed_core.gds"}, {"name": "ed_bias"}]}
+    assert datasheet.drawn_cells(config) == {"ed_rnet", "ed_core"}
+    del config["library"]["layout"]
+    assert datasheet.drawn_cells(config) == {"ed_core"}
+
+
+def test_a_composed_deck_keeps_its_leaves_as_schematics(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    (tmp_path / "cells.spice").write_text(
+        ".subckt top a b\nxleaf a b leaf\nxdrawn a b drawn\n.ends\n"
+        ".subckt leaf a b\nr1 a b 1k\n.ends\n.subckt drawn a b\nr1 a b 1k\n.ends\n")
+    (tmp_path / "bench.sp").write_text("* bench\n.include cells.spice\nx1 a b\n+ top\n"
+                                       "xm a b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1\n"
+                                       ".control\nx = 1\n.endc\n")
+    assert datasheet.simulated("bench.sp", {"drawn"}) == ({"drawn"}, {"leaf"})
+    assert datasheet.simulated("bench.sp", {"top"}) == ({"top"}, set())
+    assert datasheet.source_label({"drawn"}, {"leaf"}) == "extracted drawn"
+
+
+def test_deck_with_a_missing_include_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    (tmp_path / "bench.sp").write_text("* bench\n.include ../gone/cells.spice\n")
+    with pytest.raises(DataError, match="no such deck"):
+        datasheet.simulated("bench.sp", set())
+
+
+def test_deck_of_no_project_cell_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    (tmp_path / "bench.sp").write_text("* bench\nxm a b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1\n")
+    with pytest.raises(DataError, match="simulates none of the project's cells"):
+        datasheet.simulated("bench.sp", set())
+
+
+# summing nodes
+
+def test_capacitance_of_the_summing_nodes():
+    totals = datasheet.net_capacitance(CASES / "datasheet_macro_caps.spice", ("vip", "vim"))
+    assert totals["vip"] == pytest.approx(12.0 + 2.0 + 0.5)
+    assert totals["vim"] == pytest.approx(11.5 + 2.0 + 0.3)
+
+
+def test_capacitance_in_picofarads(tmp_path):
+    path = tmp_path / "macro.spice"
+    path.write_text("C0 vip vss 0.012P\nC1 vim vss 12\n")
+    totals = datasheet.net_capacitance(path, ("vip", "vim"))
+    assert totals["vip"] == pytest.approx(12.0)
+    assert totals["vim"] == pytest.approx(12e15)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("C0 vip vss 1.2e-14\nC1 vim vss 2n\n", "line 2: capacitance '2n' is not a number"),
+    ("C0 vip vss 1.2e-14\nC1 vim vss\n", "line 2: expected a capacitor's name"),
+    ("C0 vip vss 1.2e-14 m=2\nC1 vim vss 1f\n", "line 1: expected a capacitor's name"),
+    ("C0 vip vss 1.2e-14\nC1 outp vss 1f\n", "no capacitor touches the net vim"),
+    ("* no capacitors\nR0 vip vim 1k\n", "holds no capacitors"),
+])
+def test_garbled_extraction_fails(tmp_path, text, words):
+    path = tmp_path / "macro.spice"
+    path.write_text(text)
+    with pytest.raises(DataError, match=words):
+        datasheet.net_capacitance(path, ("vip", "vim"))
+
+
+def test_missing_extraction_fails(tmp_path):
+    with pytest.raises(DataError, match="no such extracted netlist"):
+        datasheet.net_capacitance(tmp_path / "eupnea_drive.spice", ("vip", "vim"))
+
+
+# the drawn cells' runs
+
+def drawn_run(tmp_path, worst="652.37", where="tt sample 22", figures=None, items=None):
+    table = tmp_path / "table.md"
+    about = "Output-stage quiescent current with the extracted bias block"
+    table.write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+                     f"| {about} | at least 480, at most 720 | {worst} | uA | {where} | 568.09 | 652.37 | met |\n")
+    config = {"corner": [{"name": "tt"}, {"name": "slow"}],
+              "spec": [{"name": "iq_output", "figure": "idle.iq_ua", "min": 480, "max": 720, "unit": "uA",
+                        "cell": "ed_bias", "about": about, "samples": 2}],
+              "bench": [{"name": "idle", "command": "true", "cell": ["ed_bias"]}],
+              "cell": [{"name": "ed_bias", "layout": "build/layout/ed_bias.gds"}]}
+    values = [datasheet.Value("iq_output", "tt sample 1", 568.09, "uA"),
+              datasheet.Value("iq_output", "tt sample 22", 652.372, "uA")]
+    report = dict(REPORT, figures=figures if figures is not None else
+                  {"ed_bias.area_um2": 1734.4684, "ed_bias.wiring_fF": 131.52642},
+                  checks={name: {"status": "pass", "items": items if items is not None else
+                                 [{"name": "ed_core", "status": "pass", "text": "other"},
+                                  {"name": "ed_bias", "status": "pass", "text": f"{name} of ed_bias"}]}
+                          for name in ("drc", "lvs")})
+    return datasheet.Run("ed_bias", config, report, values, datasheet.read_table(table))
+
+
+def test_own_row_of_a_drawn_cell(tmp_path):
+    (row,) = datasheet.own_rows(drawn_run(tmp_path))
+    assert (row.cell, row.name, row.limit, row.worst.value, row.worst.where) == (
+        "ed_bias", "iq_output", "480 to 720", 652.372, "tt sample 22")
+    assert (row.count, row.corners, row.status) == (2, ["tt"], "met")
+    text = " ".join(datasheet.samples_text([row], {"spec": [], "corner": []}, [], {}))
+    assert "draws 2 mismatch samples at tt, because the row names no corners" in text
+
+
+@pytest.mark.parametrize("worst, where", [("640.1", "tt sample 22"), ("652.37", "tt sample 3"),
+                                          ("n/a", "tt sample 22")])
+def test_own_row_that_the_values_do_not_hold_fails(tmp_path, worst, where):
+    with pytest.raises(DataError, match="row iq_output"):
+        datasheet.own_rows(drawn_run(tmp_path, worst, where))
+
+
+def test_area_of_a_drawn_cell(tmp_path):
+    area = datasheet.cell_area(drawn_run(tmp_path), "ed_bias")
+    assert (area.area, area.wiring) == (1734.4684, 131.52642)
+    assert (area.drc, area.lvs) == ("pass (drc of ed_bias)", "pass (lvs of ed_bias)")
+
+
+def test_area_without_its_figure_or_result_fails(tmp_path):
+    with pytest.raises(DataError, match="no figure ed_bias.wiring_fF"):
+        datasheet.cell_area(drawn_run(tmp_path, figures={"ed_bias.area_um2": 1734.4684}), "ed_bias")
+    with pytest.raises(DataError, match="no drc result of ed_bias"):
+        datasheet.cell_area(drawn_run(tmp_path, items=[{"name": "ed_core", "status": "pass", "text": "x"}]),
+                            "ed_bias")
 
 
 # values
