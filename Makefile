@@ -44,7 +44,7 @@ crossings: netlist build/requirements.stamp
 rz-sweep: tools build/requirements.stamp
 	$(PYTHON) scripts/rz_sweep.py
 
-# tables and plots of doc/datasheet.rst from a finished signoff run of both configurations
+# tables and plots of doc/datasheet.rst from a finished signoff run of every configuration
 datasheet: build/requirements.stamp
 	PYTHONPATH=python $(PYTHON) scripts/datasheet.py $(if $(COMMIT),--commit $(COMMIT))
 
