@@ -73,9 +73,8 @@ signoff: layout
 # the macro reads the GDS of the cells it places and a table of their pins
 build/layout/eupnea_drive.gds: build/layout/pins.tcl
 
-build/layout/pins.tcl: layout/pins.py build/layout/ed_core.gds build/layout/ed_rnet.gds build/layout/ed_bias.gds
-	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python with the klayout module"; exit 1; }
-	$(PYTHON_EXE) layout/pins.py $@ $(filter %.gds,$^)
+build/layout/pins.tcl: layout/pins.py build/layout/ed_core.gds build/layout/ed_rnet.gds build/layout/ed_bias.gds build/requirements.stamp
+	$(PYTHON) layout/pins.py $@ $(filter %.gds,$^)
 
 # the committed abstract, from the last macro build
 lef/eupnea_drive.lef: build/layout/eupnea_drive.gds
@@ -97,5 +96,5 @@ build/lvs/%.spice: build/netlist/%.spice
 
 picture: doc/ed_core_layout.png doc/eupnea_drive_layout.png
 
-doc/%_layout.png: build/layout/%.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $@
+doc/%_layout.png: build/layout/%.gds layout/picture.py build/requirements.stamp
+	$(PYTHON) layout/picture.py $< $@

@@ -253,11 +253,12 @@ them.
 
 ## Building and testing
 
-The project needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice, Magic, Yosys, KLayout's
-Python module (`$PYTHON_EXE`) and `signoff`, the sign-off command installed on the build
-machines, which runs DRC, LVS and the extraction of the drawn cells itself. Python 3 with NumPy and pytest runs the
+The project needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice, Magic, Yosys and
+`signoff`, the sign-off command installed on the build machines, which runs DRC, LVS and
+the extraction of the drawn cells itself. Python 3 with NumPy and pytest runs the
 extractors and the unit tests, Matplotlib draws the datasheet's curves and the plots of the
-model sweeps, and the Makefile installs all three from PyPI.
+model sweeps, KLayout's Python module reads the cells' pins for the macro and draws the
+layout pictures, and the Makefile installs all four from PyPI.
 
 ```
 make            # netlist the schematics, draw every cell and the macro, run the step testbench at tt
