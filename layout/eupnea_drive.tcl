@@ -4,7 +4,6 @@
 # vip, vim, outp and outm trunks run straight up into it. The bias lines leave the core
 # to the right through a channel under ed_rnet and ed_bias, with vss between them and
 # the switched lines; vocm and the core supplies leave to the left.
-set channel_gap 1.0
 set cell_gap 3.0
 set edge_gap 2.0
 set rail_width 2.5
@@ -115,7 +114,7 @@ foreach net {vip vim outp outm} {
 }
 
 # Channel: each port trunk runs up to its track and turns outward on metal4
-proc turn {net track_y width toward} {
+proc turn {net track_y width} {
     global core_top
     lassign [pin ed_core $net any] x y
     set ty [expr {$core_top + [i $track_y]}]
@@ -125,11 +124,8 @@ proc turn {net track_y width toward} {
 }
 
 set ends {}
-foreach {net track width} $right_tracks {
-    lappend ends [list $net {*}[turn $net $track $width right]]
-}
-foreach {net track width} $left_tracks {
-    lappend ends [list $net {*}[turn $net $track $width left]]
+foreach {net track width} [concat $right_tracks $left_tracks] {
+    lappend ends [list $net {*}[turn $net $track $width]]
 }
 
 # Side columns on metal3: left, the core supplies joining the rails and vocm going down;
