@@ -150,7 +150,6 @@ foreach net [lreverse $rails] k {0 1 2} {
     set rail_top($net) [expr {$first_top + $k * $pitch}]
     set rail_bottom($net) [expr {$first_bottom - $k * $pitch}]
 }
-set macro_top [expr {$rail_top([lindex $rails 0]) + [i $rail_width] / 2}]
 set macro_bottom [expr {$rail_bottom([lindex $rails 0]) - [i $rail_width] / 2}]
 
 foreach net $rails {
@@ -166,7 +165,7 @@ foreach net {vdd vddo vss} x [list $x_vdd $x_vddo $x_vss] {
 }
 
 # channel tracks to their columns and pins
-lassign [pin ed_bias ibias bottom] ibias_x
+lassign [pin ed_bias ibias bottom] ibias_x ibias_y
 foreach end $ends {
     lassign $end net x y width
     switch $net {
@@ -198,12 +197,11 @@ foreach end $ends {
 
 # ibias and pd from the bottom edge up the right side
 set ty [expr {$core_top + [i $ibias_track]}]
-lassign [pin ed_bias ibias bottom] px py
 vwire m3 $x_ibias $macro_bottom [expr {$ty + 40}] 100
 via3 $x_ibias $ty
-hwire m4 [expr {$px - 40}] $x_ibias $ty [i $strap_width]
-via3 $px $ty
-vwire m3 $px [expr {$ty - 40}] $py 100
+hwire m4 [expr {$ibias_x - 40}] $x_ibias $ty [i $strap_width]
+via3 $ibias_x $ty
+vwire m3 $ibias_x [expr {$ty - 40}] $ibias_y 100
 
 lassign [stub ed_bias pd right] px py
 vwire m3 $x_pd $macro_bottom [expr {$py + 40}] 100

@@ -8,7 +8,6 @@ import zlib
 import klayout.lay as lay
 
 
-
 def add_text(path, text):
     """Put a tEXt chunk right after the PNG header chunk."""
     with open(path, "rb") as handle:

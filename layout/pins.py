@@ -25,6 +25,7 @@ def pins_of(path):
     label_layer = layout.find_layer(*LABEL)
     if label_layer is None:
         sys.exit(f"{path}: no metal3 labels")
+    dbu = layout.dbu
     pins = []
     for shape in top.shapes(label_layer).each():
         if not shape.is_text():
@@ -35,10 +36,8 @@ def pins_of(path):
         if under.is_empty():
             sys.exit(f"{path}: label {shape.text.string} lies on no metal3 pin")
         box = under.bbox()
-        dbu = layout.dbu
         pins.append((shape.text.string, [units(v * dbu) for v in (box.left, box.bottom, box.right, box.top)]))
     box = top.bbox()
-    dbu = layout.dbu
     return top.name, [units(v * dbu) for v in (box.left, box.bottom, box.right, box.top)], pins
 
 
