@@ -122,11 +122,6 @@ def read_table(path):
     return rows
 
 
-def read_statuses(path):
-    """The Status column of spec/table.md, by the row's description."""
-    return {about: row["Status"] for about, row in read_table(path).items()}
-
-
 def read_printed(path, name):
     """The one value that a run printed as NAME = VALUE in its log."""
     pattern = re.compile(FIGURE_LINE.format(name=re.escape(name)), re.MULTILINE)
@@ -1327,13 +1322,11 @@ def main(argv=None):
 
     try:
         commit = commit_of(args.commit)
-        report = read_report(RUN / "report.json")
-        check_inputs(report, commit, CONFIG)
-        values = read_values(RUN / "spec" / "values.csv")
-        statuses = read_statuses(RUN / "spec" / "table.md")
+        whole = read_run(RUN.name, commit)
+        report, values, config = whole.report, whole.values, whole.config
+        statuses = {about: row["Status"] for about, row in whole.table.items()}
         runs = [read_run(name, commit) for name in DRAWN]
 
-        config = load(CONFIG)
         locked = locked_rows(config)
         conditions = {corner["name"]: corner for corner in config["corner"]}
         found = bench_sources(config)

@@ -253,7 +253,7 @@ def test_table_without_status_fails(tmp_path):
     path = tmp_path / "table.md"
     path.write_text("| Row | Limit | Worst |\n|---|---|---|\n| settling | at most 100 | 51.6 |\n")
     with pytest.raises(DataError, match="no Row or no Status"):
-        datasheet.read_statuses(path)
+        datasheet.read_table(path)
 
 
 def test_printed_value_must_be_there_once(tmp_path):
