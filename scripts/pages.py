@@ -9,12 +9,12 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def load(path):
-    """A configuration with the [[corner]], [[spec]] and [[bench]] tables of the files it includes."""
+    """A configuration with the [[corner]], [[spec]], [[bench]] and [[cell]] tables of the files it includes."""
     config = tomllib.loads((ROOT / path).read_text())
     includes = config.get("include", [])
     for name in [includes] if isinstance(includes, str) else includes:
         included = load(name)
-        for key in ("corner", "spec", "bench"):
+        for key in ("corner", "spec", "bench", "cell"):
             config[key] = included.get(key, []) + config.get(key, [])
     return config
 

@@ -300,7 +300,7 @@ signoff sim benches/outside.toml pd_midstep --corner tt --samples 0
 | verilog/ | the macro's blackbox for a digital top level |
 | benches/ | ngspice testbenches, one per bench, and their shared fixtures, among them the operating-point guess (initial_guess.spice) |
 | python/eupnea/ | extractors for settling, phase margin (Tian's method), loaded open-loop gain, THD and wake-up, the behavioural model with its loop fit, and the model bench |
-| signoff/ | the configurations (eupnea for the whole circuit with its cells extracted, ed_core, ed_bias and ed_rnet for the drawn cells, eupnea_drive for the macro), the project's corners (corners/project.toml), copies of the locked limits, and the pending list |
+| signoff/ | the configurations (eupnea for the whole circuit with its cells extracted, ed_core, ed_bias and ed_rnet for the drawn cells, eupnea_drive for the macro), the project's corners (corners/project.toml), the drawn core's cell entry that three configurations include (cells/ed_core.toml), copies of the locked limits, and the pending list |
 | tests/ | unit tests, with their own decks and a run log in tests/cases/, and the planted faults in tests/faults/ |
 | scripts/ | the runs outside CI (crossings, Rz sweep, model sweeps) and the datasheet's generator |
 | doc/ | the datasheet, the model, the design review, the records of the runs outside CI, and the design failures in doc/failures/ |
