@@ -8,7 +8,7 @@
 .param tian=1
 
 * core composed from its leaves, probe between vo1 and the MC gates
-x1 vdd 0 vip vim vo1p vo1m xp xm vbn vbp pdb ed_stage1
+x1 vdd 0 vip vim vo1p vo1m xp xm vbn vbp pdb lpb ed_stage1
 x2 vdd vddo 0 vo1p vo1m outp outm vcmfb ed_stage2
 x3 vdd 0 outp outm vocm vbn vcmfb pd ed_cmfb
 vtianp xp vo1p dc 0 ac {tian}
@@ -16,7 +16,7 @@ itianp 0 xp dc 0 ac {1-tian}
 vtianm xm vo1m dc 0 ac {tian}
 itianm 0 xm dc 0 ac {1-tian}
 
-xbias vdd 0 ibias vbn vbp pd pdb ed_bias
+xbias vdd 0 ibias vbn vbp pd pdb lp lpb ed_bias
 xrnet inp inm vip vim outp outm 0 ed_rnet
 vsp sp 0 {vicm}
 vsm sm 0 {vicm}

@@ -8,13 +8,13 @@
 .param tian=1
 
 * core composed from its leaves, probe between the OTA output and the load gates
-x1 vdd 0 vip vim vo1p vo1m vo1p vo1m vbn vbp pdb ed_stage1
+x1 vdd 0 vip vim vo1p vo1m vo1p vo1m vbn vbp pdb lpb ed_stage1
 x2 vdd vddo 0 vo1p vo1m outp outm vcmfb ed_stage2
 x3 vdd 0 outp outm vocm vbn xc pd ed_cmfb
 vtian xc vcmfb dc 0 ac {tian}
 itian 0 xc dc 0 ac {1-tian}
 
-xbias vdd 0 ibias vbn vbp pd pdb ed_bias
+xbias vdd 0 ibias vbn vbp pd pdb lp lpb ed_bias
 xrnet inp inm vip vim outp outm 0 ed_rnet
 vsp sp 0 {vicm}
 vsm sm 0 {vicm}

@@ -8,10 +8,10 @@
 .param vstep=0.305
 
 * core composed from its leaves as in ed_core, so that the devices keep their schematic names
-x1 vdd 0 vip vim vo1p vo1m vo1p vo1m vbn vbp pdb ed_stage1
+x1 vdd 0 vip vim vo1p vo1m vo1p vo1m vbn vbp pdb lpb ed_stage1
 x2 vdd vddo 0 vo1p vo1m outp outm vcmfb ed_stage2
 x3 vdd 0 outp outm vocm vbn vcmfb pd ed_cmfb
-xbias vdd 0 ibias vbn vbp pd pdb ed_bias
+xbias vdd 0 ibias vbn vbp pd pdb lp lpb ed_bias
 xrnet inp inm vip vim outp outm 0 ed_rnet
 rsp sp inp 50
 rsm sm inm 50

@@ -10,8 +10,8 @@
 .param cload=2p
 
 * amplifier composed from its blocks, probe between the core outputs and the feedback network
-xcore vdd vddo 0 vip vim xp xm vocm vbn vbp pd pdb ed_core
-xbias vdd 0 ibias vbn vbp pd pdb ed_bias
+xcore vdd vddo 0 vip vim xp xm vocm vbn vbp pd pdb lpb ed_core
+xbias vdd 0 ibias vbn vbp pd pdb lp lpb ed_bias
 xrnet inp inm vip vim outp outm 0 ed_rnet
 vtianp xp outp dc 0 ac {tian}
 itianp 0 xp dc 0 ac {1-tian}

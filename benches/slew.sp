@@ -9,8 +9,8 @@
 .param cload=2p
 
 * amplifier inputs driven through 50 Ohm, so the loop is open; the network still loads the outputs
-xcore vdd vddo 0 vip vim outp outm vocm vbn vbp pd pdb ed_core
-xbias vdd 0 ibias vbn vbp pd pdb ed_bias
+xcore vdd vddo 0 vip vim outp outm vocm vbn vbp pd pdb lpb ed_core
+xbias vdd 0 ibias vbn vbp pd pdb lp lpb ed_bias
 xrnet inp inm vip vim outp outm 0 ed_rnet
 vsp sp 0 {vicm}
 vsm sm 0 {vicm}

@@ -74,8 +74,8 @@ def expected(path, name, top_nets):
 
 CORE = ROOT / "spice" / "ed_core.spice"
 DRIVE = ROOT / "spice" / "eupnea_drive.spice"
-CORE_NETS = ["vdd", "vddo", "vss", "vip", "vim", "outp", "outm", "vocm", "vbn", "vbp", "pd", "pdb"]
-DRIVE_NETS = ["vdd", "vddo", "vss", "inp", "inm", "outp", "outm", "vocm", "ibias", "pd"]
+CORE_NETS = ["vdd", "vddo", "vss", "vip", "vim", "outp", "outm", "vocm", "vbn", "vbp", "pd", "pdb", "lpb"]
+DRIVE_NETS = ["vdd", "vddo", "vss", "inp", "inm", "outp", "outm", "vocm", "ibias", "pd", "lp"]
 
 
 @pytest.mark.parametrize("bench", ["cm1", "cm2"])

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Bias: mirrors from the 20 uA bench current, pd inverter and bias switches} 0 -700 0 0 0.4 0.4 {}
+T {Bias: mirrors from the 20 uA bench current, pd and lp inverters, bias switches and the lp branch} 0 -700 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -520 0 0 {name=p3 lab=ibias}
@@ -12,6 +12,8 @@ C {devices/iopin.sym} -400 -480 0 0 {name=p4 lab=vbn}
 C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=vbp}
 C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=pd}
 C {devices/iopin.sym} -400 -360 0 0 {name=p7 lab=pdb}
+C {devices/iopin.sym} -400 -320 0 0 {name=p8 lab=lp}
+C {devices/iopin.sym} -400 -280 0 0 {name=p9 lab=lpb}
 T {input diode, 4 units of W 4 L 2} 0 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=MB1 W=16 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l1 lab=vbd}
@@ -78,3 +80,37 @@ C {devices/lab_pin.sym} 1220 -50 0 0 {name=l43 lab=vss}
 C {devices/capa.sym} 1380 -80 0 0 {name=Cw4 m=1 value=40f}
 C {devices/lab_pin.sym} 1380 -110 0 0 {name=l44 lab=pd}
 C {devices/lab_pin.sym} 1380 -50 0 0 {name=l45 lab=vss}
+T {lp branch: a unit of MB1 that takes half of ibias, switched at vss for full overdrive and no body bias} 1200 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 280 0 0 {name=MB1b W=16 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 250 0 1 {name=l46 lab=vbd}
+C {devices/lab_pin.sym} 1180 280 0 0 {name=l47 lab=vbd}
+C {devices/lab_pin.sym} 1220 310 0 1 {name=l48 lab=nlp}
+C {devices/lab_pin.sym} 1220 280 0 1 {name=l49 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MLP W=4 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=l50 lab=nlp}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l51 lab=lp}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=l52 lab=vss}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=l53 lab=vss}
+T {lp inverter for the cascode-diode switch in the core} 1500 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -280 0 0 {name=MILP W=2 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -250 0 1 {name=l54 lab=lpb}
+C {devices/lab_pin.sym} 1480 -280 0 0 {name=l55 lab=lp}
+C {devices/lab_pin.sym} 1520 -310 0 1 {name=l56 lab=vdd}
+C {devices/lab_pin.sym} 1520 -280 0 1 {name=l57 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -80 0 0 {name=MILN W=1 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -110 0 1 {name=l58 lab=lpb}
+C {devices/lab_pin.sym} 1480 -80 0 0 {name=l59 lab=lp}
+C {devices/lab_pin.sym} 1520 -50 0 1 {name=l60 lab=vss}
+C {devices/lab_pin.sym} 1520 -80 0 1 {name=l61 lab=vss}
+T {weak pull-down, so an open lp pin gives the normal mode} 1500 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 280 0 0 {name=MLD W=0.42 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 250 0 1 {name=l62 lab=lp}
+C {devices/lab_pin.sym} 1480 280 0 0 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 1520 310 0 1 {name=l64 lab=vss}
+C {devices/lab_pin.sym} 1520 280 0 1 {name=l65 lab=vss}
+C {devices/capa.sym} 1860 -80 0 0 {name=Cw5 m=1 value=20f}
+C {devices/lab_pin.sym} 1860 -110 0 0 {name=l66 lab=lp}
+C {devices/lab_pin.sym} 1860 -50 0 0 {name=l67 lab=vss}
+C {devices/capa.sym} 2020 -80 0 0 {name=Cw6 m=1 value=20f}
+C {devices/lab_pin.sym} 2020 -110 0 0 {name=l68 lab=lpb}
+C {devices/lab_pin.sym} 2020 -50 0 0 {name=l69 lab=vss}

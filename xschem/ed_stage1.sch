@@ -16,6 +16,7 @@ C {devices/iopin.sym} -400 -320 0 0 {name=p8 lab=vmcm}
 C {devices/iopin.sym} -400 -280 0 0 {name=p9 lab=vbn}
 C {devices/iopin.sym} -400 -240 0 0 {name=p10 lab=vbp}
 C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=pdb}
+C {devices/iopin.sym} -400 -160 0 0 {name=p12 lab=lpb}
 T {loads, I0/2 each: 4 bias units, L 1 for ro} 0 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=M3 W=80 L=1 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -450 0 1 {name=l1 lab=vo1m}
@@ -72,11 +73,22 @@ C {devices/lab_pin.sym} 1220 -450 0 1 {name=l43 lab=vcn}
 C {devices/lab_pin.sym} 1180 -480 0 0 {name=l44 lab=vbp}
 C {devices/lab_pin.sym} 1220 -510 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 1220 -480 0 1 {name=l46 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -280 0 0 {name=M6 W=2 L=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -280 0 0 {name=M6a W=1 L=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -310 0 1 {name=l47 lab=vcn}
 C {devices/lab_pin.sym} 1180 -280 0 0 {name=l48 lab=vcn}
 C {devices/lab_pin.sym} 1220 -250 0 1 {name=l49 lab=tail}
 C {devices/lab_pin.sym} 1220 -280 0 1 {name=l50 lab=vss}
+T {second half of the diode, opened in lp so the diode keeps its current density; the switch sits on the tail for overdrive} 1200 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -120 0 0 {name=M6b W=1 L=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -150 0 1 {name=l61 lab=vcn}
+C {devices/lab_pin.sym} 1180 -120 0 0 {name=l62 lab=vcn}
+C {devices/lab_pin.sym} 1220 -90 0 1 {name=l63 lab=ncs}
+C {devices/lab_pin.sym} 1220 -120 0 1 {name=l64 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -20 0 0 {name=MLS W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -50 0 1 {name=l65 lab=ncs}
+C {devices/lab_pin.sym} 1180 -20 0 0 {name=l66 lab=lpb}
+C {devices/lab_pin.sym} 1220 10 0 1 {name=l67 lab=tail}
+C {devices/lab_pin.sym} 1220 -20 0 1 {name=l68 lab=vss}
 T {vo1 pull-ups for power-down, small because they load vo1} 1500 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -280 0 0 {name=MU1 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -250 0 1 {name=l53 lab=vo1p}
