@@ -2,6 +2,7 @@
 .include cells.spice
 .include leaves.spice
 .include supplies.spice
+.include initial_guess.spice
 
 .param vdd=1.8
 .param vicm=0.9
@@ -24,6 +25,10 @@ emsid msid 0 ibias 0 1
 emsig msig 0 pdb 0 1
 emsis msis 0 xbias.vbd 0 1
 xmsi msid msig msis 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.036 nrs=0.036
+* and so is the lp switch MLP
+emlpd mlpd 0 xbias.nlp 0 1
+emlpg mlpg 0 lp 0 1
+xmlp mlpd mlpg 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 
 * 0.305 V differential step up at 1 us and down at 1.5 us, 1 ns edges
 vsp sp 0 pwl(0 {vicm-vstep/4} 1u {vicm-vstep/4} 1.001u {vicm+vstep/4} 1.5u {vicm+vstep/4} 1.501u {vicm-vstep/4})
@@ -53,7 +58,9 @@ save @m.x3.xma4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x3.xma4.msky130_fd_pr__pfet
 save @m.x3.xma5.msky130_fd_pr__nfet_01v8[vds] @m.x3.xma5.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.x3.xmh.msky130_fd_pr__pfet_01v8[vds] @m.x3.xmh.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xmsi.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmsi.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save v(ibias) v(xbias.vbd)
+save @m.x1.xmls.msky130_fd_pr__nfet_01v8[vds] @m.x1.xmls.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xmlp.msky130_fd_pr__nfet_01v8[vds] @m.xmlp.msky130_fd_pr__nfet_01v8[vdsat]
+save v(ibias) v(xbias.vbd) v(lp)
 tran 0.2n 2u 0.5u
 
 * least VDS - VDSAT of each device over the run
@@ -98,9 +105,16 @@ let least[17] = m5_mv
 * power-down switches that conduct: least VDSAT - VDS, so that each stays a switch
 let mh_mv = 1e3*vecmin(@m.x3.xmh.msky130_fd_pr__pfet_01v8[vdsat] - @m.x3.xmh.msky130_fd_pr__pfet_01v8[vds])
 let msi_mv = 1e3*vecmin(@m.xmsi.msky130_fd_pr__nfet_01v8_lvt[vdsat] - @m.xmsi.msky130_fd_pr__nfet_01v8_lvt[vds])
-let switches = vector(2)
+* the lp switches, each in the mode where it conducts: MLS in normal, MLP in lp
+if mean(v(lp)) > 0.8
+  let lpswitch_mv = 1e3*vecmin(@m.xmlp.msky130_fd_pr__nfet_01v8[vdsat] - @m.xmlp.msky130_fd_pr__nfet_01v8[vds])
+else
+  let lpswitch_mv = 1e3*vecmin(@m.x1.xmls.msky130_fd_pr__nfet_01v8[vdsat] - @m.x1.xmls.msky130_fd_pr__nfet_01v8[vds])
+end
+let switches = vector(3)
 let switches[0] = mh_mv
 let switches[1] = msi_mv
+let switches[2] = lpswitch_mv
 
 * the ibias pin and the drop across its switch, highest over the run
 let pin_v = vecmax(v(ibias))
@@ -111,7 +125,7 @@ if vecmin(switches) < margin_mv
 end
 print m0_mv m1_mv m2_mv m1c_mv m2c_mv m3_mv m4_mv m5_mv mc1_mv mc2_mv
 print m11_mv m13_mv m12_mv m14_mv ma1_mv ma2_mv ma4_mv ma5_mv
-print mh_mv msi_mv pin_v switch_drop_mv
+print mh_mv msi_mv lpswitch_mv pin_v switch_drop_mv
 print margin_mv
 .endc
 .end

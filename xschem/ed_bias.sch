@@ -91,21 +91,31 @@ C {devices/lab_pin.sym} 1220 370 0 1 {name=l50 lab=nlp}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l51 lab=lp}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l53 lab=vss}
-T {lp inverter for the cascode-diode switch in the core} 1500 -360 0 0 0.2 0.2 {}
+T {lp gate for the cascode-diode switch in the core, NOR with pd so that a floating lp draws nothing in power-down} 1500 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -480 0 0 {name=MIPD W=2 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -450 0 1 {name=l70 lab=nlq}
+C {devices/lab_pin.sym} 1480 -480 0 0 {name=l71 lab=pd}
+C {devices/lab_pin.sym} 1520 -510 0 1 {name=l72 lab=vdd}
+C {devices/lab_pin.sym} 1520 -480 0 1 {name=l73 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -280 0 0 {name=MILP W=2 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -250 0 1 {name=l54 lab=lpb}
 C {devices/lab_pin.sym} 1480 -280 0 0 {name=l55 lab=lp}
-C {devices/lab_pin.sym} 1520 -310 0 1 {name=l56 lab=vdd}
+C {devices/lab_pin.sym} 1520 -310 0 1 {name=l56 lab=nlq}
 C {devices/lab_pin.sym} 1520 -280 0 1 {name=l57 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -80 0 0 {name=MILN W=1 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -110 0 1 {name=l58 lab=lpb}
 C {devices/lab_pin.sym} 1480 -80 0 0 {name=l59 lab=lp}
 C {devices/lab_pin.sym} 1520 -50 0 1 {name=l60 lab=vss}
 C {devices/lab_pin.sym} 1520 -80 0 1 {name=l61 lab=vss}
-T {weak pull-down, so an open lp pin gives the normal mode} 1500 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 280 0 0 {name=MLD W=0.42 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -80 0 0 {name=MIND W=1 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -110 0 1 {name=l74 lab=lpb}
+C {devices/lab_pin.sym} 1680 -80 0 0 {name=l75 lab=pd}
+C {devices/lab_pin.sym} 1720 -50 0 1 {name=l76 lab=vss}
+C {devices/lab_pin.sym} 1720 -80 0 1 {name=l77 lab=vss}
+T {weak pull-down, so an open lp pin gives the normal mode: a small copy of MB1, near 0.25 uA, since a device with its gate at vdd would need hundreds of um of channel to stay under 1 uA} 1500 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 280 0 0 {name=MLD W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 250 0 1 {name=l62 lab=lp}
-C {devices/lab_pin.sym} 1480 280 0 0 {name=l63 lab=vdd}
+C {devices/lab_pin.sym} 1480 280 0 0 {name=l63 lab=vbn}
 C {devices/lab_pin.sym} 1520 310 0 1 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 1520 280 0 1 {name=l65 lab=vss}
 C {devices/capa.sym} 1860 -80 0 0 {name=Cw5 m=1 value=20f}
