@@ -10,7 +10,7 @@
 * core composed from its leaves, probe between vo1 and the MC gates
 x1 vdd 0 vip vim vo1p vo1m xp xm vbn vbp pdb lpb ed_stage1
 x2 vdd vddo 0 vo1p vo1m outp outm vcmfb ed_stage2
-x3 vdd 0 outp outm vocm vbn vcmfb pd ed_cmfb
+x3 vdd 0 outp outm vocm vbn vcmfb pd vbp ed_cmfb
 vtianp xp vo1p dc 0 ac {tian}
 itianp 0 xp dc 0 ac {1-tian}
 vtianm xm vo1m dc 0 ac {tian}

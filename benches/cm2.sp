@@ -10,7 +10,7 @@
 * core composed from its leaves, probe between the OTA output and the load gates
 x1 vdd 0 vip vim vo1p vo1m vo1p vo1m vbn vbp pdb lpb ed_stage1
 x2 vdd vddo 0 vo1p vo1m outp outm vcmfb ed_stage2
-x3 vdd 0 outp outm vocm vbn xc pd ed_cmfb
+x3 vdd 0 outp outm vocm vbn xc pd vbp ed_cmfb
 vtian xc vcmfb dc 0 ac {tian}
 itian 0 xc dc 0 ac {1-tian}
 

@@ -11,7 +11,7 @@
 * core composed from its leaves as in ed_core, so that the devices keep their schematic names
 x1 vdd 0 vip vim vo1p vo1m vo1p vo1m vbn vbp pdb lpb ed_stage1
 x2 vdd vddo 0 vo1p vo1m outp outm vcmfb ed_stage2
-x3 vdd 0 outp outm vocm vbn vcmfb pd ed_cmfb
+x3 vdd 0 outp outm vocm vbn vcmfb pd vbp ed_cmfb
 xbias vdd 0 ibias vbn vbp pd pdb lp lpb ed_bias
 xrnet inp inm vip vim outp outm 0 ed_rnet
 rsp sp inp 50
@@ -54,6 +54,8 @@ save @m.x2.xm12.msky130_fd_pr__nfet_01v8[vds] @m.x2.xm12.msky130_fd_pr__nfet_01v
 save @m.x2.xm14.msky130_fd_pr__nfet_01v8[vds] @m.x2.xm14.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.x3.xma1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.x3.xma1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.x3.xma2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.x3.xma2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.x3.xma1c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.x3.xma1c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.x3.xma2c.msky130_fd_pr__nfet_01v8_lvt[vds] @m.x3.xma2c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.x3.xma4.msky130_fd_pr__pfet_01v8_lvt[vds] @m.x3.xma4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.x3.xma5.msky130_fd_pr__nfet_01v8[vds] @m.x3.xma5.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.x3.xmh.msky130_fd_pr__pfet_01v8[vds] @m.x3.xmh.msky130_fd_pr__pfet_01v8[vdsat]
@@ -64,7 +66,7 @@ save v(ibias) v(xbias.vbd) v(lp)
 tran 0.2n 2u 0.5u
 
 * least VDS - VDSAT of each device over the run
-let least = vector(18)
+let least = vector(20)
 let m0_mv = 1e3*vecmin(@m.x1.xm0.msky130_fd_pr__nfet_01v8[vds] - @m.x1.xm0.msky130_fd_pr__nfet_01v8[vdsat])
 let least[0] = m0_mv
 let m1_mv = 1e3*vecmin(@m.x1.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.x1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
@@ -101,6 +103,10 @@ let ma5_mv = 1e3*vecmin(@m.x3.xma5.msky130_fd_pr__nfet_01v8[vds] - @m.x3.xma5.ms
 let least[16] = ma5_mv
 let m5_mv = 1e3*vecmin(@m.x1.xm5.msky130_fd_pr__pfet_01v8[vds] - @m.x1.xm5.msky130_fd_pr__pfet_01v8[vdsat])
 let least[17] = m5_mv
+let ma1c_mv = 1e3*vecmin(@m.x3.xma1c.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.x3.xma1c.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let least[18] = ma1c_mv
+let ma2c_mv = 1e3*vecmin(@m.x3.xma2c.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.x3.xma2c.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let least[19] = ma2c_mv
 
 * power-down switches that conduct: least VDSAT - VDS, so that each stays a switch
 let mh_mv = 1e3*vecmin(@m.x3.xmh.msky130_fd_pr__pfet_01v8[vdsat] - @m.x3.xmh.msky130_fd_pr__pfet_01v8[vds])
@@ -124,7 +130,7 @@ if vecmin(switches) < margin_mv
   let margin_mv = vecmin(switches)
 end
 print m0_mv m1_mv m2_mv m1c_mv m2c_mv m3_mv m4_mv m5_mv mc1_mv mc2_mv
-print m11_mv m13_mv m12_mv m14_mv ma1_mv ma2_mv ma4_mv ma5_mv
+print m11_mv m13_mv m12_mv m14_mv ma1_mv ma2_mv ma1c_mv ma2c_mv ma4_mv ma5_mv
 print mh_mv msi_mv lpswitch_mv pin_v switch_drop_mv
 print margin_mv
 .endc

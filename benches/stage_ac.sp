@@ -9,7 +9,7 @@
 * core composed from its leaves, replica bleed gates tied to the first-stage outputs
 x1 vdd 0 vip vim vo1p vo1m vo1p vo1m vbn vbp pdb lpb ed_stage1
 x2 vdd vddo 0 vo1p vo1m outp outm vcmfb ed_stage2
-x3 vdd 0 outp outm vocm vbn vcmfb pd ed_cmfb
+x3 vdd 0 outp outm vocm vbn vcmfb pd vbp ed_cmfb
 
 xbias vdd 0 ibias vbn vbp pd pdb lp lpb ed_bias
 xrnet inp inm vip vim outp outm 0 ed_rnet

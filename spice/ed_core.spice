@@ -4,5 +4,5 @@
 * replica bleed gates tied to the first-stage outputs here
 x1 vdd vss vip vim vo1p vo1m vo1p vo1m vbn vbp pdb lpb ed_stage1
 x2 vdd vddo vss vo1p vo1m outp outm vcmfb ed_stage2
-x3 vdd vss outp outm vocm vbn vcmfb pd ed_cmfb
+x3 vdd vss outp outm vocm vbn vcmfb pd vbp ed_cmfb
 .ends

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Output common-mode loop: resistive detector and 5T OTA} 0 -700 0 0 0.4 0.4 {}
+T {Output common-mode loop: resistive detector and cascoded 5T OTA} 0 -700 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -520 0 0 {name=p3 lab=outp}
@@ -13,6 +13,7 @@ C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=vocm}
 C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=vbn}
 C {devices/iopin.sym} -400 -360 0 0 {name=p7 lab=vcmfb}
 C {devices/iopin.sym} -400 -320 0 0 {name=p8 lab=pd}
+C {devices/iopin.sym} -400 -280 0 0 {name=p9 lab=vbp}
 T {detector, 100 kOhm each side} 0 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 20 -480 0 0 {name=RCM1 W=0.35 L=107 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -510 0 1 {name=l1 lab=outp}
@@ -42,12 +43,12 @@ C {devices/lab_pin.sym} 320 -310 0 1 {name=l17 lab=va}
 C {devices/lab_pin.sym} 320 -280 0 1 {name=l18 lab=vdd}
 T {pair, detector on the diode side, L 3 and gm/Id near 11 for gain} 0 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -80 0 0 {name=MA1 W=32 L=3 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -110 0 1 {name=l19 lab=nd}
+C {devices/lab_pin.sym} 20 -110 0 1 {name=l19 lab=d1a}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l20 lab=vcmd}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l21 lab=ns}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l22 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -80 0 0 {name=MA2 W=32 L=3 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 -110 0 1 {name=l23 lab=vcmfb}
+C {devices/lab_pin.sym} 320 -110 0 1 {name=l23 lab=d2a}
 C {devices/lab_pin.sym} 280 -80 0 0 {name=l24 lab=vocm}
 C {devices/lab_pin.sym} 320 -50 0 1 {name=l25 lab=ns}
 C {devices/lab_pin.sym} 320 -80 0 1 {name=l26 lab=vss}
@@ -96,3 +97,25 @@ C {devices/lab_pin.sym} 760 150 0 0 {name=l39 lab=vss}
 C {devices/capa.sym} 920 120 0 0 {name=Cw3 m=1 value=20f}
 C {devices/lab_pin.sym} 920 90 0 0 {name=l48 lab=va}
 C {devices/lab_pin.sym} 920 150 0 0 {name=l49 lab=vss}
+T {cascodes, small for a high pole at their sources; they hold both pair drains at one voltage, so the output's distance from the diode no longer shifts the balance} 1800 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -480 0 0 {name=MA1c W=8 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -510 0 1 {name=l60 lab=nd}
+C {devices/lab_pin.sym} 1780 -480 0 0 {name=l61 lab=vcc}
+C {devices/lab_pin.sym} 1820 -450 0 1 {name=l62 lab=d1a}
+C {devices/lab_pin.sym} 1820 -480 0 1 {name=l63 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -480 0 0 {name=MA2c W=8 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -510 0 1 {name=l64 lab=vcmfb}
+C {devices/lab_pin.sym} 2080 -480 0 0 {name=l65 lab=vcc}
+C {devices/lab_pin.sym} 2120 -450 0 1 {name=l66 lab=d2a}
+C {devices/lab_pin.sym} 2120 -480 0 1 {name=l67 lab=vss}
+T {cascode gate: a quarter bias unit through a regular-Vt diode on ns, as M5 and M6 do in the first stage} 1800 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -280 0 0 {name=MA7 W=5 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -250 0 1 {name=l68 lab=vcc}
+C {devices/lab_pin.sym} 1780 -280 0 0 {name=l69 lab=vbp}
+C {devices/lab_pin.sym} 1820 -310 0 1 {name=l70 lab=vdd}
+C {devices/lab_pin.sym} 1820 -280 0 1 {name=l71 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -80 0 0 {name=MA6 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -110 0 1 {name=l72 lab=vcc}
+C {devices/lab_pin.sym} 1780 -80 0 0 {name=l73 lab=vcc}
+C {devices/lab_pin.sym} 1820 -50 0 1 {name=l74 lab=ns}
+C {devices/lab_pin.sym} 1820 -80 0 1 {name=l75 lab=vss}
