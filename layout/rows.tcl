@@ -100,7 +100,7 @@ proc draw_row {index devices dummies offset top} {
         set finger_nets [lrange $nets 1 end]
         set step [i 0.44]
         set count [llength $finger_nets]
-        if {($count - 1) * $step > 2 * $half_w - [i 0.5]} {
+        if {$count > 1 && ($count - 1) * $step > 2 * $half_w - [i 0.5]} {
             error "row $index: $count bands do not fit a $width um finger"
         }
         set band_y($index,$supply) [expr {$cy - $contact_row}]
