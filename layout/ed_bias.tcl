@@ -9,6 +9,8 @@ array set mos_size {
     switch  {nfet_01v8_lvt  8 0.5  2 2}
     clampn  {nfet_01v8      1 0.5  1 1}
     clampp  {pfet_01v8      1 0.5  1 1}
+    lpswitch {nfet_01v8     4 0.25 1 1}
+    pulldown {nfet_01v8  0.42 20   1 1}
 }
 
 # res_high_po size: generator width, L (um)
@@ -19,20 +21,27 @@ set cap_size {20 20}
 
 # MOS devices: size, drain, gate, source
 array set mos {
-    MB1 {mirror vbd   vbd  vss}
-    MB2 {mirror vbp   vbn  vss}
-    MB3 {diode  vbp   vbp  vdd}
-    MIP {invp   pdb   pd   vdd}
-    MIN {invn   pdb   pd   vss}
-    MSI {switch ibias pdb  vbd}
-    MDN {clampn vbn   pd   vss}
-    MUP {clampp vbp   pdb  vdd}
+    MB1  {mirror   vbd   vbd  vss}
+    MB1b {mirror   vbd   vbd  nlp}
+    MB2  {mirror   vbp   vbn  vss}
+    MB3  {diode    vbp   vbp  vdd}
+    MIP  {invp     pdb   pd   vdd}
+    MIN  {invn     pdb   pd   vss}
+    MILP {invp     lpb   lp   vdd}
+    MILN {invn     lpb   lp   vss}
+    MSI  {switch   ibias pdb  vbd}
+    MDN  {clampn   vbn   pd   vss}
+    MUP  {clampp   vbp   pdb  vdd}
+    MLP  {lpswitch nlp   lp   vss}
+    MLD  {pulldown lp    vdd  vss}
 }
 
-# Vertical trunks on metal3, left to right; "-" leaves a slot empty, so that
-# neighbouring pins on the bottom edge stay 2 um apart
-set trunk_order {pd vdd pdb vbd vss - vbn - vbp - ibias}
-set bottom_pins {pd pdb vss vbn vbp ibias}
+# Vertical trunks on metal3, left to right. Neighbouring pins on the bottom edge are kept
+# 2 um apart, so the slot between two of them is left empty ("-") or holds a net without
+# a bottom pin. The lp nets take one slot more at each end, which keeps the older pins
+# where they were.
+set trunk_order {lpb nlp pd vdd pdb vbd vss - vbn - vbp - ibias - lp}
+set bottom_pins {lpb pd pdb vss vbn vbp ibias lp}
 set top_pins {vdd vss}
 set right_pins {pd}
 
@@ -55,29 +64,40 @@ source layout/geometry.tcl
 source layout/rows.tcl
 
 # Units and placement patterns
-proc abba {a b} {
-    set n [unit_count $a]
-    if {[unit_count $b] != $n || $n % 2} { error "$a and $b do not make an ABBA row" }
+# devices given outermost first, mirrored about the row centre (ABCCBA)
+proc centroid {args} {
+    set n [unit_count [lindex $args 0]]
+    foreach dev $args {
+        if {[unit_count $dev] != $n || $n % 2} { error "$args do not make a common-centroid row" }
+    }
     set seq {}
-    for {set k 0} {$k < $n / 2} {incr k} { lappend seq $a $b $b $a }
+    for {set k 0} {$k < $n / 2} {incr k} { lappend seq {*}$args {*}[lreverse $args] }
     return $seq
 }
 
 # Rows, top to bottom: units, whether the row ends in dummies, and the offset (um) of
 # its centre from the trunk axis. MB3 sits in a row and a well of its own, away from
 # the NMOS mirror. The mirror row is the widest, so it lies under the passive devices
-# and ends just past the trunks.
+# and ends just past the trunks. MB1 and MB2 share its centre and MB1b takes the outer
+# units, so both the normal ratio and the lp split keep a common centroid.
 set rows [list \
     [list MB3 1 0] \
     [list MUP 0 0] \
-    [list MIP 0 0] \
+    [list {MIP MILP} 0 0] \
     [list {MDN MIN} 0 0] \
+    [list MILN 0 0] \
     [list MSI 0 0] \
-    [list [abba MB1 MB2] 1 -8.0]]
+    [list MLP 0 0] \
+    [list [centroid MB1b MB1 MB2] 1 -11.2]]
+
+# Rows beside the stack, each centred on a gap between two stack rows: units, dummies,
+# offset and gap. The lp pull-down is 20 um long and thin, so it lies under CF, left of
+# the trunks, with its bands running along the gap.
+set side_rows [list [list MLD 0 -21.0 5]]
 
 # Every finger placed exactly once
 foreach dev [array names mos] { set placed($dev) 0 }
-foreach row $rows { foreach dev [lindex $row 0] { incr placed($dev) } }
+foreach row [concat $rows $side_rows] { foreach dev [lindex $row 0] { incr placed($dev) } }
 foreach dev [array names mos] {
     if {$placed($dev) != [unit_count $dev]} {
         error "$dev: $placed($dev) units placed, [unit_count $dev] needed"
@@ -99,6 +119,27 @@ foreach row $rows {
     incr index
 }
 set gaps [lrange $gaps 0 end-1]
+
+# the height of one generated unit, from a copy placed and deleted at the staging point
+proc unit_height {dev} {
+    global unit_options
+    lassign [size_of $dev] type total length fingers nf
+    lassign [gen probe $type 0 [i 2000] w [expr {$total / double($fingers)}] l $length nf $nf {*}$unit_options] x1 y1 x2 y2
+    select clear
+    select cell probe
+    delete
+    select clear
+    return [expr {$y2 - $y1}]
+}
+
+set side_spans {}
+foreach row $side_rows {
+    lassign $row devices dummies offset gap
+    set top [expr {[lindex $gaps $gap] + [unit_height [lindex $devices 0]] / 2}]
+    lassign [draw_row $index $devices $dummies $offset $top] left right bottom
+    lappend side_spans [list $top $bottom $left $right]
+    incr index
+}
 
 # Trunks and the bands that reach them
 place_trunks $trunk_order $trunk_pitch
@@ -155,6 +196,10 @@ foreach net [array names trunk_x] { set clear_x [expr {min($clear_x, $trunk_x($n
 foreach span $row_spans {
     lassign $span top bottom left right
     if {$bottom < $column_top && $top > $column_bottom} { set clear_x [expr {min($clear_x, $left)}] }
+}
+foreach span $side_spans {
+    lassign $span top bottom left right
+    if {$top > $column_bottom || $right > $clear_x} { error "a side row reaches the column or the trunks" }
 }
 set rf_x [expr {$clear_x - [i $side_gap] - ($rf_x2 - $rf_x1) / 2}]
 shift RF [expr {$rf_x - ($rf_x1 + $rf_x2) / 2}] 0
