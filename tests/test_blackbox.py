@@ -10,7 +10,8 @@ from conftest import ROOT, subcircuit_ports
 
 SUPPLIES = ["vdd", "vddo", "vss"]
 DIRECTIONS = {"vdd": "inout", "vddo": "inout", "vss": "inout", "inp": "input", "inm": "input",
-              "outp": "output", "outm": "output", "vocm": "input", "ibias": "input", "pd": "input"}
+              "outp": "output", "outm": "output", "vocm": "input", "ibias": "input", "pd": "input",
+              "lp": "input"}
 
 
 def read_module(frontend, defines, folder):

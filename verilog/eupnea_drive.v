@@ -13,6 +13,7 @@ module eupnea_drive (
     output outm,
     input  vocm,
     input  ibias,
-    input  pd
+    input  pd,
+    input  lp
 );
 endmodule

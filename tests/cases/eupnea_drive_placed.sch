@@ -15,3 +15,4 @@ C {devices/opin.sym} 140 20 0 0 {name=p7 lab=outm}
 C {devices/ipin.sym} -140 0 0 0 {name=p8 lab=vocm}
 C {devices/ipin.sym} -140 40 0 0 {name=p9 lab=ibias}
 C {devices/ipin.sym} -140 80 0 0 {name=p10 lab=pd}
+C {devices/ipin.sym} -80 140 3 0 {name=p11 lab=lp}
