@@ -7,7 +7,7 @@ import pytest
 from conftest import ROOT, run_bench_on_stand_in
 
 # stand-ins for the amplifier, built from ideal elements for this test only
-OFF = """.subckt eupnea_drive vdd vddo vss inp inm outp outm vocm ibias pd
+OFF = """.subckt eupnea_drive vdd vddo vss inp inm outp outm vocm ibias pd lp
 rl vdd vss 100meg
 rlo vddo vss 100meg
 rp ibias vss 1g

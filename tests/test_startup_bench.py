@@ -5,12 +5,12 @@ import pytest
 from conftest import run_bench_on_stand_in
 
 # stand-ins for the amplifier, built from ideal elements for this test only
-HEALTHY = """.subckt eupnea_drive vdd vddo vss inp inm outp outm vocm ibias pd
+HEALTHY = """.subckt eupnea_drive vdd vddo vss inp inm outp outm vocm ibias pd lp
 bp outp vss v=v(vocm)*(1 - 0.2/0.9)
 bm outm vss v=v(vocm)*(1 + 0.2/0.9)
 .ends
 """
-STUCK = """.subckt eupnea_drive vdd vddo vss inp inm outp outm vocm ibias pd
+STUCK = """.subckt eupnea_drive vdd vddo vss inp inm outp outm vocm ibias pd lp
 rp outp vdd 1k
 rm outm vdd 1k
 rpl outp vss 1meg
