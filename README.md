@@ -222,7 +222,7 @@ and every testbench around eupnea_drive simulates all three cells as extracted.
 | Cell | Script | Matching | Area | Wiring |
 |---|---|---|---|---|
 | ed_core | layout/ed_core.tcl | pair and cascodes common-centroid (ABBA); MC1, MC2, M11, M13 in two mirrored 1:4 rows; M3, M4 and M5, M12 and M14, the OTA pair and mirror each interdigitated with dummies | 23825 um2 | 1636 fF |
-| ed_bias | layout/ed_bias.tcl | MB1 and MB2 interdigitated with dummies, MB3 in a well of its own, nothing over CF | 1734 um2 | 132 fF |
+| ed_bias | layout/ed_bias.tcl | MB1, MB1b and MB2 common-centroid with dummies (MB1b MB1 MB2 MB2 MB1 MB1b), MB3 in a well of its own, nothing over CF | 1734 um2 | 132 fF |
 | ed_rnet | layout/ed_rnet.tcl | ten units in one row with a dummy at each end, RF1 and RF2 sharing the row centre as their centroid, RIN2 and RIN1 on either side, the halves mirror images | 836 um2 | 33 fF |
 | eupnea_drive | layout/eupnea_drive.tcl | places the three cells and joins them with straight straps | 40646 um2 | 2122 fF |
 
