@@ -173,7 +173,7 @@ the top and bottom rails of each supply are joined by metal3 columns at the side
 | ed_stage1 | xschem | pair M1, M2 with cascodes M1c, M2c (nfet_01v8_lvt), tail M0, loads M3, M4, bleed MC1, MC2, cascode bias M5, M6 on the tail node, vo1 pull-ups MU1, MU2 |
 | ed_stage2 | xschem | M11, M13 (pfet_01v8_lvt), degenerated loads M12, M14, Cc and Rz each side |
 | ed_cmfb | xschem | RCM and CCM each side, 5T OTA with its header MH, series R and C from vcmfb to vss, vcmfb pull-down MD |
-| ed_bias | xschem; drawn, layout/ed_bias.tcl | bias diode with an RC filter, vbp mirror, pd inverter, pin switch MSI, vbn and vbp clamps |
+| ed_bias | xschem; drawn, layout/ed_bias.tcl | bias diode with an RC filter, vbp mirror, pd inverter, pin switch MSI, vbn and vbp clamps, the lp branch MB1b and MLP, the lp inverter and the lp pull-down MLD |
 | ed_rnet | xschem; drawn, layout/ed_rnet.tcl | Rin and Rf from one 4 kOhm res_high_po unit; it also has a vss port for the resistor bodies |
 
 Each device carries the reason for its size beside it in the schematic. Resistors are
