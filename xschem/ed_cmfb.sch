@@ -97,13 +97,13 @@ C {devices/lab_pin.sym} 760 150 0 0 {name=l39 lab=vss}
 C {devices/capa.sym} 920 120 0 0 {name=Cw3 m=1 value=20f}
 C {devices/lab_pin.sym} 920 90 0 0 {name=l48 lab=va}
 C {devices/lab_pin.sym} 920 150 0 0 {name=l49 lab=vss}
-T {cascodes, small for a high pole at their sources; they hold both pair drains at one voltage, so the output's distance from the diode no longer shifts the balance} 1800 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -480 0 0 {name=MA1c W=8 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {cascodes, small for a high pole at their sources, L 0.5 so that their VGS tracks the diode over temperature; they hold both pair drains at one voltage, so the output's distance from the diode no longer shifts the balance} 1800 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 -480 0 0 {name=MA1c W=8 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -510 0 1 {name=l60 lab=nd}
 C {devices/lab_pin.sym} 1780 -480 0 0 {name=l61 lab=vcc}
 C {devices/lab_pin.sym} 1820 -450 0 1 {name=l62 lab=d1a}
 C {devices/lab_pin.sym} 1820 -480 0 1 {name=l63 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -480 0 0 {name=MA2c W=8 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -480 0 0 {name=MA2c W=8 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -510 0 1 {name=l64 lab=vcmfb}
 C {devices/lab_pin.sym} 2080 -480 0 0 {name=l65 lab=vcc}
 C {devices/lab_pin.sym} 2120 -450 0 1 {name=l66 lab=d2a}
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 1820 -250 0 1 {name=l68 lab=vcc}
 C {devices/lab_pin.sym} 1780 -280 0 0 {name=l69 lab=vbp}
 C {devices/lab_pin.sym} 1820 -310 0 1 {name=l70 lab=vdd}
 C {devices/lab_pin.sym} 1820 -280 0 1 {name=l71 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -80 0 0 {name=MA6 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -80 0 0 {name=MA6 W=1 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -110 0 1 {name=l72 lab=vcc}
 C {devices/lab_pin.sym} 1780 -80 0 0 {name=l73 lab=vcc}
 C {devices/lab_pin.sym} 1820 -50 0 1 {name=l74 lab=ns}
