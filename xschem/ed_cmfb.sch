@@ -30,24 +30,24 @@ C {devices/lab_pin.sym} 620 -450 0 1 {name=l8 lab=outp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -480 0 0 {name=CCM2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -510 0 1 {name=l9 lab=vcmd}
 C {devices/lab_pin.sym} 920 -450 0 1 {name=l10 lab=outm}
-T {mirror, lvt for headroom at slow_cold; narrow, so that its diode sits near vcmfb and the systematic offset is centred between the supply extremes} 0 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -280 0 0 {name=MA3 W=11 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror, lvt for headroom at slow_cold, wide enough that its diode leaves the cascode room at sf_hot} 0 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -280 0 0 {name=MA3 W=16 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l11 lab=nd}
 C {devices/lab_pin.sym} -20 -280 0 0 {name=l12 lab=nd}
 C {devices/lab_pin.sym} 20 -310 0 1 {name=l13 lab=va}
 C {devices/lab_pin.sym} 20 -280 0 1 {name=l14 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -280 0 0 {name=MA4 W=11 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -280 0 0 {name=MA4 W=16 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -250 0 1 {name=l15 lab=vcmfb}
 C {devices/lab_pin.sym} 280 -280 0 0 {name=l16 lab=nd}
 C {devices/lab_pin.sym} 320 -310 0 1 {name=l17 lab=va}
 C {devices/lab_pin.sym} 320 -280 0 1 {name=l18 lab=vdd}
-T {pair, detector on the diode side, L 3 and gm/Id near 11 for gain} 0 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -80 0 0 {name=MA1 W=32 L=3 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {pair, detector on the diode side; L 2, since the cascodes now set the gain} 0 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -80 0 0 {name=MA1 W=32 L=2 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l19 lab=d1a}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l20 lab=vcmd}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l21 lab=ns}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l22 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -80 0 0 {name=MA2 W=32 L=3 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -80 0 0 {name=MA2 W=32 L=2 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -110 0 1 {name=l23 lab=d2a}
 C {devices/lab_pin.sym} 280 -80 0 0 {name=l24 lab=vocm}
 C {devices/lab_pin.sym} 320 -50 0 1 {name=l25 lab=ns}
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 1820 -250 0 1 {name=l68 lab=vcc}
 C {devices/lab_pin.sym} 1780 -280 0 0 {name=l69 lab=vbp}
 C {devices/lab_pin.sym} 1820 -310 0 1 {name=l70 lab=vdd}
 C {devices/lab_pin.sym} 1820 -280 0 1 {name=l71 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -80 0 0 {name=MA6 W=1 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -80 0 0 {name=MA6 W=1 L=1.1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -110 0 1 {name=l72 lab=vcc}
 C {devices/lab_pin.sym} 1780 -80 0 0 {name=l73 lab=vcc}
 C {devices/lab_pin.sym} 1820 -50 0 1 {name=l74 lab=ns}

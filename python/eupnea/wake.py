@@ -3,7 +3,8 @@
 The wrdata file holds three real vectors in this order: v(outp,outm), the
 output common mode, and v(pd) at the pin. Each falling edge of pd (its
 crossing of the mid level) starts an interval that ends at the next rising
-edge or at the end of the data. The settled output is the time average over
+edge or at the end of the data. With --edges both, every edge of the pin
+starts an interval that ends at the next edge, as for a mode pin such as lp. The settled output is the time average over
 the last --final seconds of the interval. The wake-up time runs from the pd
 edge until the differential output stays inside --band of that value and the
 common mode inside --cm-band of --vocm. It is given only when the settled
@@ -43,7 +44,7 @@ def entry_time(time, signal, start, window_start, target, tolerance):
 
 
 def wake(time, output, common, pin, names, target=-0.4, vocm=0.9, band=1.2e-3, cm_band=5e-3,
-         state=20e-3, final=100e-9):
+         state=20e-3, final=100e-9, edges="falling"):
     """Return NAME_err_mv for every release, and NAME_ns where the state is right."""
     time, output, common, pin = (np.asarray(vector, dtype=float) for vector in (time, output, common, pin))
     if len(time) < 2:
@@ -54,8 +55,10 @@ def wake(time, output, common, pin, names, target=-0.4, vocm=0.9, band=1.2e-3, c
         raise DataError("pd never moves")
 
     falling, rising = crossings(time, pin, (pin.max() + pin.min()) / 2)
+    if edges == "both":
+        falling = rising = sorted(falling + rising)
     if len(falling) != len(names):
-        raise DataError(f"{len(falling)} releases of pd, expected {len(names)} ({', '.join(names)})")
+        raise DataError(f"{len(falling)} edges of the pin, expected {len(names)} ({', '.join(names)})")
 
     figures = {}
     for name, release in zip(names, falling):
@@ -91,6 +94,9 @@ def main(argv=None):
                         help="largest state error for which a time is given (default 20m)")
     parser.add_argument("--final", type=spice_option, default=100e-9,
                         help="averaging window at the end of each interval (default 100n)")
+    parser.add_argument("--edges", choices=("falling", "both"), default="falling",
+                        help="edges of the pin that start an interval (default falling)")
+    parser.add_argument("--worst", help="also print NAME_ns and NAME_err_mv, the largest over all intervals")
     args = parser.parse_args(argv)
 
     names = [name.strip() for name in args.names.split(",")]
@@ -99,7 +105,7 @@ def main(argv=None):
     try:
         table = read_wrdata(args.file, 3)
         figures = wake(table.scale, *table.vectors, names, args.target, args.vocm, args.band, args.cm_band,
-                       args.state, args.final)
+                       args.state, args.final, args.edges)
     except DataError as error:
         fail(parser.prog, str(error))
     # a release with the wrong final state prints its error and no time, so that its row fails
@@ -107,6 +113,10 @@ def main(argv=None):
         if f"{name}_ns" not in figures:
             sys.stderr.write(f"{parser.prog}: no wake-up time after the release {name}: the outputs "
                              f"did not come to the amplifier's state\n")
+    if args.worst:
+        figures[f"{args.worst}_err_mv"] = max(figures[f"{name}_err_mv"] for name in names)
+        if all(f"{name}_ns" in figures for name in names):
+            figures[f"{args.worst}_ns"] = max(figures[f"{name}_ns"] for name in names)
     report(parser.prog, figures)
 
 
