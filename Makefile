@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlist test unit signoff crossings rz-sweep model-sweeps datasheet tools clean
+.PHONY: all netlist test unit signoff crossings rz-sweep model-sweeps sampling-plot datasheet tools clean
 
 all: netlist layout build/requirements.stamp
 	signoff sim signoff/eupnea.toml step --corner tt
@@ -52,6 +52,15 @@ datasheet: build/requirements.stamp
 # written to doc/model_sweeps.rst and doc/plots/
 model-sweeps: netlist layout build/requirements.stamp
 	PYTHONPATH=python $(PYTHON) scripts/model_sweeps.py
+
+# outside CI: one track phase of the sampling testbench, both reset cases, into doc/plots/sampling_track.png
+SAMPLING_CORNER ?= slow
+SAMPLING_RUN = signoff sim signoff/eupnea.toml sample --corner $(SAMPLING_CORNER) --at reset=0,1 -j 2
+sampling-plot: netlist layout build/requirements.stamp
+	$(SAMPLING_RUN) --out build/signoff/sampling_plot
+	PYTHONPATH=python $(PYTHON) -m eupnea.sampling_plot build/signoff/sampling_plot/spec/sample \
+		doc/plots/sampling_track.png --corner $(SAMPLING_CORNER) \
+		--label "$(SAMPLING_RUN) at commit $$(git rev-parse --short HEAD), drawn cells extracted"
 
 build/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
