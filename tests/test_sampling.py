@@ -148,3 +148,28 @@ def test_command_line_failures(tmp_path, cli):
     good = write_wrdata(tmp_path / "good.txt", time, output, sampled, clock(time))
     assert_clean_failure(cli("sampling", good, "--samples", "7"), "expected at least 7")
     assert_clean_failure(cli("sampling", good, "--settled", "2O0n"), "2O0n")
+
+
+# the track-phase plot
+
+def test_plot_of_both_reset_cases(tmp_path):
+    from eupnea.sampling_plot import plot
+
+    time = grid()
+    for reset, kick in (("0", -0.4), ("1", -0.8)):
+        folder = tmp_path / f"slow_reset_{reset}"
+        folder.mkdir()
+        write_wrdata(folder / "sample.txt", time, *network(time, [kick] * 6), clock(time))
+    output = tmp_path / "plots" / "track.png"
+    plot(tmp_path, output, "slow", "a named run")
+    assert output.read_bytes().startswith(b"\x89PNG")
+    assert b"a named run" in output.read_bytes()
+
+
+def test_plot_needs_both_reset_cases(tmp_path, cli):
+    time = grid()
+    folder = tmp_path / "slow_reset_0.0"
+    folder.mkdir()
+    write_wrdata(folder / "sample.txt", time, *network(time, [-0.4] * 6), clock(time))
+    result = cli("sampling_plot", tmp_path, tmp_path / "track.png", "--corner", "slow", "--label", "run")
+    assert_clean_failure(result, "opposite full scale")
