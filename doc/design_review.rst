@@ -7,8 +7,8 @@ models, and nothing was simulated. A second reading of the plan added D1 and D2,
 review of the first circuit, with its simulations in hand, added F1 to F3. The table keeps
 each failing case, how bad it was, what we did, and the bench or run that covers it now.
 The power-down mode went through a review of its own, with the built schematics in hand,
-which added P1 to P4, and the drawing of the whole macro one more, which added S1. A case
-whose cover is not built yet is on the pending list.
+which added P1 to P4, and the drawing of the whole macro one more, which added S1. The
+low-power mode added L1 to L3. A case whose cover is not built yet is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +215,33 @@ whose cover is not built yet is on the pending list.
        macro at every corner and both source common modes, with its -3 dB bandwidth
        printed beside it (signoff/eupnea_drive.toml), and the locked settling row on the
        same netlist.
+   * - L1
+     - lp high at ff, 1.98 V, 125 C: M12 and M14 at half current sit lower in VGS, so the
+       5T OTA's output sits about 0.68 V below its diode and the output common mode ends
+       about -6.5 mV from vocm (schematic, before the fix).
+     - serious
+     - MA1c and MA2c (nfet_01v8_lvt) cascode the OTA pair, so both pair drains sit at one
+       voltage whatever vcmfb does. Their gate comes from a quarter bias unit (MA7 on vbp)
+       through a regular-Vt diode MA6 on ns, as M5 and M6 do in the first stage. The mirror
+       was widened and the pair shortened to keep the cascodes' headroom at sf_hot and
+       fast_hot_high (failure note "Output common-mode error in the low-power mode").
+     - cm_error_idle_lp and cm_error_step_lp at every corner and both source common modes,
+       pm_cm_output_lp, and MA1c and MA2c in the headroom table.
+   * - L2
+     - lp high at slow and slow_cold with a 0.85 V source common mode: a halved M6 leaves M1
+       about 42 mV of VDS - VDSAT during the step.
+     - serious
+     - M6 is two halves, M6a and M6b, and MLS (gate lpb) opens M6b in lp, so the diode
+       keeps its current density. MLS and MLP join the headroom table, each in the mode in
+       which it conducts.
+     - headroom_lp at every corner and both source common modes, through idle and a
+       full-scale step.
+   * - L3
+     - lp left open: MLP half on leaves every current near 56% of normal.
+     - minor
+     - MLD, a small copy of MB1 on vbn, pulls lp low with about 0.2 uA. A device with its
+       gate at vdd would need hundreds of um of channel to stay under 1 uA. In power-down
+       MLD is off, so lpb is a NOR of lp and pd and draws nothing from a floating lp.
+     - lp_open_iq (project row at every corner, the output-stage current within the normal
+       mode's band with nothing on lp) and the lp pin current that the idle testbench
+       prints (lp_ua).
