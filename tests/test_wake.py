@@ -148,3 +148,31 @@ def test_repeated_names_are_refused(tmp_path, cli):
     result = cli("wake", path, "--names", "long,long")
     assert result.returncode == 2
     assert "distinct" in result.stderr
+
+
+def test_both_edges_of_a_mode_pin():
+    # lp high from 1 us to 3 us: each edge starts an interval that ends at the next one
+    step = 1e-9
+    time = np.arange(0, 5e-6 + step / 2, step)
+    lp = pin(time, [(1e-6, 3e-6)])
+    edges = [1e-6 + 0.5e-9, 3e-6 - 0.5e-9]
+    output = np.full_like(time, TARGET)
+    for edge, tau in zip(edges, (40e-9, 60e-9)):
+        after = time >= edge
+        output[after] = TARGET + 2e-3 * np.exp(-(time[after] - edge) / tau)
+    result = wake(time, output, np.full_like(time, VOCM), lp, ["enter", "leave"], edges="both")
+    assert result["enter_ns"] == pytest.approx(40 * np.log(2e-3 / BAND), rel=0.02)
+    assert result["leave_ns"] == pytest.approx(60 * np.log(2e-3 / BAND), rel=0.02)
+
+
+def test_worst_over_both_edges(tmp_path, cli):
+    step = 1e-9
+    time = np.arange(0, 5e-6 + step / 2, step)
+    lp = pin(time, [(1e-6, 3e-6)])
+    output = np.full_like(time, TARGET)
+    after = time >= 3e-6
+    output[after] = TARGET + 2e-3 * np.exp(-(time[after] - 3e-6) / 50e-9)
+    path = write_wrdata(tmp_path / "mode.txt", time, output, np.full_like(time, VOCM), lp)
+    result = figures(cli("wake", path, "--names", "enter,leave", "--edges", "both", "--worst", "change").stdout)
+    assert result["change_ns"] == pytest.approx(result["leave_ns"])
+    assert result["change_ns"] > result["enter_ns"]

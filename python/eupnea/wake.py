@@ -58,7 +58,8 @@ def wake(time, output, common, pin, names, target=-0.4, vocm=0.9, band=1.2e-3, c
     if edges == "both":
         falling = rising = sorted(falling + rising)
     if len(falling) != len(names):
-        raise DataError(f"{len(falling)} edges of the pin, expected {len(names)} ({', '.join(names)})")
+        what = "edges of the pin" if edges == "both" else "releases of pd"
+        raise DataError(f"{len(falling)} {what}, expected {len(names)} ({', '.join(names)})")
 
     figures = {}
     for name, release in zip(names, falling):
