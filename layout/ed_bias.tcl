@@ -10,7 +10,7 @@ array set mos_size {
     clampn  {nfet_01v8      1 0.5  1 1}
     clampp  {pfet_01v8      1 0.5  1 1}
     lpswitch {nfet_01v8     4 0.25 1 1}
-    pulldown {nfet_01v8  0.42 20   1 1}
+    pulldown {nfet_01v8  0.42 4    1 1}
 }
 
 # res_high_po size: generator width, L (um)
@@ -27,20 +27,22 @@ array set mos {
     MB3  {diode    vbp   vbp  vdd}
     MIP  {invp     pdb   pd   vdd}
     MIN  {invn     pdb   pd   vss}
-    MILP {invp     lpb   lp   vdd}
+    MIPD {invp     nlq   pd   vdd}
+    MILP {invp     lpb   lp   nlq}
     MILN {invn     lpb   lp   vss}
+    MIND {invn     lpb   pd   vss}
     MSI  {switch   ibias pdb  vbd}
     MDN  {clampn   vbn   pd   vss}
     MUP  {clampp   vbp   pdb  vdd}
     MLP  {lpswitch nlp   lp   vss}
-    MLD  {pulldown lp    vdd  vss}
+    MLD  {pulldown lp    vbn  vss}
 }
 
 # Vertical trunks on metal3, left to right. Neighbouring pins on the bottom edge are kept
 # 2 um apart, so the slot between two of them is left empty ("-") or holds a net without
 # a bottom pin. The lp nets take one slot more at each end, which keeps the older pins
 # where they were.
-set trunk_order {lpb nlp pd vdd pdb vbd vss - vbn - vbp - ibias - lp}
+set trunk_order {lpb nlp pd vdd pdb vbd vss nlq vbn - vbp - ibias - lp}
 set bottom_pins {lpb pd pdb vss vbn vbp ibias lp}
 set top_pins {vdd vss}
 set right_pins {pd}
@@ -83,17 +85,21 @@ proc centroid {args} {
 set rows [list \
     [list MB3 1 0] \
     [list MUP 0 0] \
-    [list {MIP MILP} 0 0] \
+    [list {MIP MIPD} 0 0] \
+    [list MILP 0 0] \
     [list {MDN MIN} 0 0] \
-    [list MILN 0 0] \
     [list MSI 0 0] \
     [list MLP 0 0] \
     [list [centroid MB1b MB1 MB2] 1 -11.2]]
 
 # Rows beside the stack, each centred on a gap between two stack rows: units, dummies,
-# offset and gap. The lp pull-down is 20 um long and thin, so it lies under CF, left of
-# the trunks, with its bands running along the gap.
-set side_rows [list [list MLD 0 -21.0 5]]
+# offset and gap. Their bands run along the gap, so no two share one. A row on the left
+# lies under CF and one on the right lies past the trunks, where the cell has room to
+# grow, since its height sets the macro's.
+set side_rows [list \
+    [list MIND 0 -12.5 5] \
+    [list MILN 0 11.5 4] \
+    [list MLD 0 13.0 6]]
 
 # Every finger placed exactly once
 foreach dev [array names mos] { set placed($dev) 0 }
@@ -197,9 +203,15 @@ foreach span $row_spans {
     lassign $span top bottom left right
     if {$bottom < $column_top && $top > $column_bottom} { set clear_x [expr {min($clear_x, $left)}] }
 }
-foreach span $side_spans {
+set trunk_right 0
+foreach net [array names trunk_x] { set trunk_right [expr {max($trunk_right, $trunk_x($net) + [i 1.0])}] }
+foreach span $side_spans row $side_rows {
     lassign $span top bottom left right
-    if {$top > $column_bottom || $right > $clear_x} { error "a side row reaches the column or the trunks" }
+    if {[lindex $row 2] > 0} {
+        if {$left < $trunk_right || [lindex $row 3] == $link_gap(pd)} { error "a side row reaches the trunks or the pd pin" }
+    } elseif {$top > $column_bottom || $right > $clear_x} {
+        error "a side row reaches the column or the trunks"
+    }
 }
 set rf_x [expr {$clear_x - [i $side_gap] - ($rf_x2 - $rf_x1) / 2}]
 shift RF [expr {$rf_x - ($rf_x1 + $rf_x2) / 2}] 0
