@@ -5,8 +5,9 @@ array set mos_size {
     pair      {nfet_01v8_lvt  64 0.5  16  4}
     cascode   {nfet_01v8_lvt  64 0.35 16  4}
     load      {pfet_01v8      80 1    16  4}
-    replica   {pfet_01v8      20 1     4  4}
-    diode     {nfet_01v8       2 0.7   1  1}
+    replica   {pfet_01v8      20 1     4  2}
+    diode     {nfet_01v8       1 0.7   1  1}
+    lpswitch  {nfet_01v8       4 0.15  1  1}
     tail      {nfet_01v8     288 2    72 18}
     bleed     {pfet_01v8_lvt  50 0.75 10  5}
     output    {pfet_01v8_lvt 200 0.75 40  5}
@@ -14,6 +15,9 @@ array set mos_size {
     otapair   {nfet_01v8_lvt  32 3     8  2}
     otamirror {pfet_01v8_lvt  11 2     2  1}
     otatail   {nfet_01v8      32 2     8  4}
+    otacascode {nfet_01v8_lvt  8 0.5   2  1}
+    otadiode  {nfet_01v8       1 1.5   1  1}
+    otasource {pfet_01v8       5 1     1  1}
     pullup    {pfet_01v8       1 0.5   1  1}
     header    {pfet_01v8      40 0.25  8  4}
     pulldown  {nfet_01v8       1 0.5   1  1}
@@ -43,7 +47,9 @@ array set mos {
     M3  {load      vo1m  vbp   vdd}
     M4  {load      vo1p  vbp   vdd}
     M5  {replica   vcn   vbp   vdd}
-    M6  {diode     vcn   vcn   tail}
+    M6a {diode     vcn   vcn   tail}
+    M6b {diode     vcn   vcn   ncs}
+    MLS {lpswitch  ncs   lpb   tail}
     M0  {tail      tail  vbn   vss}
     MC1 {bleed     tail  vo1p  vdd}
     MC2 {bleed     tail  vo1m  vdd}
@@ -51,11 +57,15 @@ array set mos {
     M13 {output    outp  vo1m  vddo}
     M12 {outload   outm  vcmfb s12}
     M14 {outload   outp  vcmfb s14}
-    MA1 {otapair   nd    vcmd  ns}
-    MA2 {otapair   vcmfb vocm  ns}
+    MA1 {otapair   d1a   vcmd  ns}
+    MA2 {otapair   d2a   vocm  ns}
+    MA1c {otacascode nd  vcc   d1a}
+    MA2c {otacascode vcmfb vcc d2a}
     MA3 {otamirror nd    nd    va}
     MA4 {otamirror vcmfb nd    va}
     MA5 {otatail   ns    vbn   vss}
+    MA6 {otadiode  vcc   vcc   ns}
+    MA7 {otasource vcc   vbp   vdd}
     MU1 {pullup    vo1p  pdb   vdd}
     MU2 {pullup    vo1m  pdb   vdd}
     MH  {header    va    pd    vdd}
@@ -64,14 +74,17 @@ array set mos {
 
 # Vertical trunks on metal3, left to right, mirrored about tail. The port trunks that the
 # macro reaches from above sit outside outp and outm, so no strap crosses vip, vim or the
-# outputs: vocm and the supplies on the left, pd and the bias lines on the right with vss
-# between them.
+# outputs: vocm and the supplies on the left, the switched lines and the bias lines on
+# the right with vss between them. The slots from outp to outm are fixed by the pins of
+# ed_rnet, so the nets of the lower rows share the slots of nets that end higher up.
+# vcc spans the core and takes the far right, which also keeps the vss trunk clear of
+# the vcmfb end of RZC.
 set trunk_order {
     vocm vdd vddo
-    outp s14 vo1m d1 vcn va ns vip tail vim nd vcmfb vcmd d2 vo1p s12 outm
-    pd pdb vss vbn vbp
+    outp s14 vo1m d1/d1a vcn va/ncs ns vip tail vim nd vcmfb vcmd d2/d2a vo1p s12 outm
+    lpb pd pdb vss vbn vbp vcc
 }
-set ports {vdd vddo vss vip vim outp outm vocm vbn vbp pd pdb}
+set ports {vdd vddo vss vip vim outp outm vocm vbn vbp pd pdb lpb}
 
 # Spacing (um)
 set row_gap 2.5
@@ -165,20 +178,26 @@ proc share_rows {big small rows} {
 }
 
 # Rows, top to bottom
-# M6 has a row of its own between the cascodes and the pair, because no other row
-# has its finger width. So do the power-down switches: the vo1 pull-ups under the
-# loads, the OTA header above its mirror and the vcmfb pull-down under the OTA pair.
+# The vcn diodes M6a and M6b and the lp switch MLS have rows of their own under the
+# pair, because no other row has their finger widths, and above it they would lengthen
+# vip and vim. So do the power-down switches: the vo1 pull-ups under the loads, the OTA
+# header above its mirror and the vcmfb pull-down under the OTA cascodes and diode. MA7
+# shares the loads' finger and sits between the halves of M5.
 set rows [list \
     {*}[centre_rows M13 M11 MC1 MC2 2] \
-    [centre [abba M3 M4] M5] \
+    [centre [abba M3 M4] {M5 MA7 M5}] \
     [abba MU1 MU2] \
     [lrepeat [unit_count MH] MH] \
     [abba MA3 MA4] \
     [abba M1c M2c] \
-    M6 \
     [abba M1 M2] \
+    M6a \
+    M6b \
+    MLS \
     {*}[share_rows M0 MA5 2] \
     [abba MA1 MA2] \
+    [abba MA1c MA2c] \
+    MA6 \
     MD \
     [abba M14 M12]]
 
@@ -467,8 +486,9 @@ foreach a $metal4 {
 }
 
 # Trunks and port labels
-foreach net $trunk_order {
-    if {$trunk_lo($net) eq ""} { continue }
+check_shared_slots $trunk_order 60
+foreach net [split [join $trunk_order] " /"] {
+    if {$net eq "" || $trunk_lo($net) eq ""} { continue }
     vwire m3 $trunk_x($net) [expr {$trunk_lo($net) - 60}] [expr {$trunk_hi($net) + 60}] 92
 }
 foreach net $ports {

@@ -195,18 +195,36 @@ proc draw_row {index devices dummies offset top} {
     return [list $left $right [expr {$top - $height}]]
 }
 
-# Vertical metal3 trunks at a fixed pitch, centred on the axis; "-" leaves a slot empty
+# Vertical metal3 trunks at a fixed pitch, centred on the axis; "-" leaves a slot empty,
+# and nets joined by "/" share a slot one above the other
 proc place_trunks {order pitch} {
     global trunk_x trunk_lo trunk_hi
     set count [llength $order]
     set k 0
-    foreach net $order {
-        if {$net ne "-"} {
+    foreach slot $order {
+        foreach net [split $slot /] {
+            if {$net eq "-"} { continue }
             set trunk_x($net) [expr {[i $pitch] * $k - [i $pitch] * ($count - 1) / 2}]
             set trunk_lo($net) {}
             set trunk_hi($net) {}
         }
         incr k
+    }
+}
+
+# the trunks of a shared slot, drawn with their end margin, must keep the metal3 spacing
+proc check_shared_slots {order margin} {
+    global trunk_lo trunk_hi
+    foreach slot $order {
+        set nets [split $slot /]
+        foreach a $nets {
+            foreach b $nets {
+                if {$a eq $b || $trunk_lo($a) eq "" || $trunk_lo($b) eq ""} { continue }
+                if {$trunk_lo($a) < $trunk_hi($b) + 2 * $margin + 60 && $trunk_lo($b) < $trunk_hi($a) + 2 * $margin + 60} {
+                    error "trunks $a and $b share a slot and overlap"
+                }
+            }
+        }
     }
 }
 
