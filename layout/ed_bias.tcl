@@ -126,18 +126,6 @@ foreach row $rows {
 }
 set gaps [lrange $gaps 0 end-1]
 
-# the height of one generated unit, from a copy placed and deleted at the staging point
-proc unit_height {dev} {
-    global unit_options
-    lassign [size_of $dev] type total length fingers nf
-    lassign [gen probe $type 0 [i 2000] w [expr {$total / double($fingers)}] l $length nf $nf {*}$unit_options] x1 y1 x2 y2
-    select clear
-    select cell probe
-    delete
-    select clear
-    return [expr {$y2 - $y1}]
-}
-
 set side_spans {}
 foreach row $side_rows {
     lassign $row devices dummies offset gap

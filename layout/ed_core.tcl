@@ -178,11 +178,11 @@ proc share_rows {big small rows} {
 }
 
 # Rows, top to bottom
-# The vcn diodes M6a and M6b and the lp switch MLS have rows of their own under the
-# pair, because no other row has their finger widths, and above it they would lengthen
-# vip and vim. So do the power-down switches: the vo1 pull-ups under the loads, the OTA
-# header above its mirror and the vcmfb pull-down under the OTA cascodes and diode. MA7
-# shares the loads' finger and sits between the halves of M5.
+# The lp switch MLS has a row of its own under the pair, because no other row has its
+# finger width, and above the pair it would lengthen vip and vim. So do the power-down
+# switches: the vo1 pull-ups under the loads, the OTA header above its mirror and the
+# vcmfb pull-down under the OTA cascodes. MA7 shares the loads' finger and sits between
+# the halves of M5.
 set rows [list \
     {*}[centre_rows M13 M11 MC1 MC2 2] \
     [centre [abba M3 M4] {M5 MA7 M5}] \
@@ -191,19 +191,27 @@ set rows [list \
     [abba MA3 MA4] \
     [abba M1c M2c] \
     [abba M1 M2] \
-    M6a \
-    M6b \
     MLS \
     {*}[share_rows M0 MA5 2] \
     [abba MA1 MA2] \
     [abba MA1c MA2c] \
-    MA6 \
     MD \
     [abba M14 M12]]
+
+# Rows beside the stack: unit, offset (um) and the device of the stack row above its gap.
+# Their bands run along the gap, so two rows on one gap must have their nets' trunks in
+# the same left-to-right order as the rows. The vcn diodes sit beside the pair and the
+# OTA cascodes, and the OTA's vcc diode beside the cascodes too.
+set side_rows {
+    {M6a -24.0 M1}
+    {M6b -14.0 MA1c}
+    {MA6 16.0 MA1c}
+}
 
 # Every finger placed exactly once
 foreach dev [array names mos] { set placed($dev) 0 }
 foreach row $rows { foreach dev $row { incr placed($dev) } }
+foreach row $side_rows { incr placed([lindex $row 0]) }
 foreach dev [array names mos] {
     if {$placed($dev) != [unit_count $dev]} {
         error "$dev: $placed($dev) units placed, [unit_count $dev] needed"
@@ -227,6 +235,21 @@ foreach row $rows {
 }
 set core_top 0
 set core_bottom [expr {$top + [i $row_gap]}]
+
+foreach side $side_rows {
+    lassign $side dev offset above
+    set k 0
+    while {$above ni [lindex $rows $k]} { incr k }
+    set gap [expr {[lindex $row_spans $k 1] - [i $row_gap] / 2}]
+    set clear [expr {max([lindex $row_spans $k 2], [lindex $row_spans [expr {$k + 1}] 2]) + [i 1.0]}]
+    set top [expr {$gap + [unit_height $dev] / 2}]
+    lassign [draw_row $index [list $dev] 0 $offset $top] left right bottom
+    if {$left < $clear && $right > -$clear} { error "side row $dev reaches the rows beside its gap" }
+    lappend row_spans [list $top $bottom [expr {max(-$left, $right)}]]
+    set core_left [expr {min($core_left, $left)}]
+    set core_right [expr {max($core_right, $right)}]
+    incr index
+}
 
 # Trunks and the bands that reach them
 place_trunks $trunk_order $trunk_pitch

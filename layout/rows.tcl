@@ -195,6 +195,18 @@ proc draw_row {index devices dummies offset top} {
     return [list $left $right [expr {$top - $height}]]
 }
 
+# the height of one generated unit, from a copy placed and deleted at the staging point
+proc unit_height {dev} {
+    global unit_options
+    lassign [size_of $dev] type total length fingers nf
+    lassign [gen probe $type 0 [i 2000] w [expr {$total / double($fingers)}] l $length nf $nf {*}$unit_options] x1 y1 x2 y2
+    select clear
+    select cell probe
+    delete
+    select clear
+    return [expr {$y2 - $y1}]
+}
+
 # Vertical metal3 trunks at a fixed pitch, centred on the axis; "-" leaves a slot empty,
 # and nets joined by "/" share a slot one above the other
 proc place_trunks {order pitch} {
