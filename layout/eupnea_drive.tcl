@@ -3,7 +3,8 @@
 # Floorplan, um. ed_rnet sits over the core, centred on the core's tail trunk, so the
 # vip, vim, outp and outm trunks run straight up into it. The bias lines leave the core
 # to the right through a channel under ed_rnet and ed_bias, with vss between them and
-# the switched lines; vocm and the core supplies leave to the left.
+# the switched lines; vocm and the core supplies leave to the left. ibias, lp and pd
+# come up the right side from their pins.
 set cell_gap 3.0
 set edge_gap 2.0
 set rail_width 2.5
@@ -20,6 +21,7 @@ set right_tracks {
     vss  5.55 0.5
     pdb  6.55 0.5
     pd   7.55 0.5
+    lpb  8.55 0.5
 }
 set left_tracks {
     vocm 1.75 0.5
@@ -27,7 +29,8 @@ set left_tracks {
     vddo 6.05 2.0
 }
 set ibias_track 6.55
-set channel_top 8.8
+set lp_track 7.55
+set channel_top 9.8
 
 # rails top and bottom, outermost first
 set rails {vddo vdd vss}
@@ -129,13 +132,14 @@ foreach {net track width} [concat $right_tracks $left_tracks] {
 }
 
 # Side columns on metal3: left, the core supplies joining the rails and vocm going down;
-# right, vss joining the rails and ibias and pd coming up from their pins
+# right, vss joining the rails and ibias, lp and pd coming up from their pins
 set x_vocm [expr {$core_left - [i $edge_gap]}]
 set x_vdd [expr {$x_vocm - [i 2.5]}]
 set x_vddo [expr {$x_vdd - [i 3.0]}]
 set macro_left [expr {$x_vddo - [i 1.5]}]
 set x_ibias [expr {max($core_right, $bias_right) + [i $edge_gap]}]
-set x_pd [expr {$x_ibias + [i 1.5]}]
+set x_lp [expr {$x_ibias + [i 1.5]}]
+set x_pd [expr {$x_lp + [i 1.5]}]
 set x_vss [expr {$x_pd + [i 2.5]}]
 set macro_right [expr {$x_vss + [i 1.5]}]
 
@@ -195,13 +199,16 @@ foreach end $ends {
     }
 }
 
-# ibias and pd from the bottom edge up the right side
-set ty [expr {$core_top + [i $ibias_track]}]
-vwire m3 $x_ibias $macro_bottom [expr {$ty + 40}] 100
-via3 $x_ibias $ty
-hwire m4 [expr {$ibias_x - 40}] $x_ibias $ty [i $strap_width]
-via3 $ibias_x $ty
-vwire m3 $ibias_x [expr {$ty - 40}] $ibias_y 100
+# ibias, lp and pd from the bottom edge up the right side
+foreach net {ibias lp} column [list $x_ibias $x_lp] track [list $ibias_track $lp_track] {
+    lassign [pin ed_bias $net bottom] bx by
+    set ty [expr {$core_top + [i $track]}]
+    vwire m3 $column $macro_bottom [expr {$ty + 40}] 100
+    via3 $column $ty
+    hwire m4 [expr {$bx - 40}] $column $ty [i $strap_width]
+    via3 $bx $ty
+    vwire m3 $bx [expr {$ty - 40}] $by 100
+}
 
 lassign [stub ed_bias pd right] px py
 vwire m3 $x_pd $macro_bottom [expr {$py + 40}] 100
@@ -247,7 +254,7 @@ foreach net {inp inm} {
 foreach net {outp outm} y [list $y_outp $y_outm] {
     port_at $net m4 [expr {$macro_right - $edge}] [expr {$y - 50}] $macro_right [expr {$y + 50}] output signal
 }
-foreach net {vocm ibias pd} x [list $x_vocm $x_ibias $x_pd] {
+foreach net {vocm ibias lp pd} x [list $x_vocm $x_ibias $x_lp $x_pd] {
     port_at $net m3 [expr {$x - 50}] $macro_bottom [expr {$x + 50}] [expr {$macro_bottom + $edge}] input signal
 }
 foreach net $rails {
