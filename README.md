@@ -157,6 +157,7 @@ joins them with straight straps. Its views:
 | vocm | bottom | metal3 | input | output common-mode reference, 0.9 V |
 | ibias | bottom | metal3 | input | 20 uA sunk into the bias diode |
 | pd | bottom | metal3 | input | power-down, active high, CMOS levels of vdd |
+| lp | bottom | metal3 | input | low-power mode, active high, CMOS levels of vdd; weakly pulled low inside while the bias runs |
 
 The closed loop is inverting from inp to outp: inp drives vim through Rin, and Rf closes
 outp back to vim. The rails run across the whole macro at its top and bottom edges, and
@@ -221,33 +222,49 @@ and every testbench around eupnea_drive simulates all three cells as extracted.
 
 | Cell | Script | Matching | Area | Wiring |
 |---|---|---|---|---|
-| ed_core | layout/ed_core.tcl | pair and cascodes common-centroid (ABBA); MC1, MC2, M11, M13 in two mirrored 1:4 rows; M3, M4 and M5, M12 and M14, the OTA pair and mirror each interdigitated with dummies | 23825 um2 | 1636 fF |
-| ed_bias | layout/ed_bias.tcl | MB1, MB1b and MB2 common-centroid with dummies (MB1b MB1 MB2 MB2 MB1 MB1b), MB3 in a well of its own, nothing over CF | 1734 um2 | 132 fF |
+| ed_core | layout/ed_core.tcl | pair and cascodes common-centroid (ABBA); MC1, MC2, M11, M13 in two mirrored 1:4 rows; M3, M4 and M5 (with MA7 between the halves of M5), M12 and M14, the OTA pair, its cascodes and its mirror each interdigitated with dummies | 25605 um2 | 1727 fF |
+| ed_bias | layout/ed_bias.tcl | MB1, MB1b and MB2 common-centroid with dummies (MB1b MB1 MB2 MB2 MB1 MB1b), MB3 in a well of its own, nothing over CF | 2964 um2 | 194 fF |
 | ed_rnet | layout/ed_rnet.tcl | ten units in one row with a dummy at each end, RF1 and RF2 sharing the row centre as their centroid, RIN2 and RIN1 on either side, the halves mirror images | 836 um2 | 33 fF |
-| eupnea_drive | layout/eupnea_drive.tcl | places the three cells and joins them with straight straps | 40646 um2 | 2122 fF |
+| eupnea_drive | layout/eupnea_drive.tcl | places the three cells and joins them with straight straps | 45890 um2 | 2318 fF |
 
 The areas and wiring capacitances are CELL.area_um2 and CELL.wiring_fF of each cell's own
 configuration in the run named under Results.
 
 In the core, the power-down switches have small rows of their own beside the nodes they
 hold: the vo1 pull-ups MU1 and MU2 under the load row, the OTA header MH above the OTA
-mirror and the vcmfb pull-down MD under the OTA pair. The Miller RC, the detector and the
-degeneration resistors are mirrored about the cell's axis, and the vcmfb RC sits below.
-The core's ports are the top ends of vertical metal3 trunks, mirrored about the tail
-trunk. The port trunks that the macro reaches from above sit outside outp and outm, with
-vocm and the supplies on the left and pd, pdb, vss, vbn and vbp on the right.
+mirror and the vcmfb pull-down MD under the OTA cascodes. The lp switch MLS has a row
+under the pair. The one-finger diodes M6a, M6b and MA6 are not in the stack at all. They
+sit beside it, centred on the gaps under the pair and under the OTA cascodes, with their
+bands running along the gap to the trunks, which keeps the core 15 um lower. The Miller
+RC, the detector and the degeneration resistors are mirrored about the cell's axis, and
+the vcmfb RC sits below. The core's ports are the top ends of vertical metal3 trunks,
+mirrored about the tail trunk. The slots from outp to outm must stay under the pins of
+ed_rnet, so the nets of the lower rows share a slot with a net that ends higher up (d1a
+under d1, d2a under d2, ncs under va), and the script checks that the two trunks of a
+slot keep the metal3 spacing. The port trunks that the macro reaches from above sit
+outside outp and outm, with vocm and the supplies on the left and lpb, pd, pdb, vss, vbn
+and vbp on the right. vcc, which runs from MA7 in the load row to the OTA cascodes, takes
+the last slot on the right.
+
+In the bias block, the rows of the mirrors, the clamps and the pd and lp gates form one
+stack on the trunks, with RF and CF beside it. MIND, MILN and the lp pull-down MLD are
+one-finger rows beside the stack, MIND under CF and the other two past the trunks on the
+right, so that the block keeps the height it had before the lp NOR and sets no new height
+for the macro.
 
 In the macro, ed_rnet sits over the core, centred on the tail trunk, so the vip, vim, outp
 and outm trunks run straight up into its bottom pins. vip and vim both start at the lower
 of the two pair ports and are equal in length and layer, and the whole macro's extraction
-gives them 37.5 fF and 38.4 fF (all of each net, inside the cells too). The core's own
-extraction holds 21.1 fF of that on each net and the network's 3.3 fF, so the straps and
-their coupling to the cells add about 13 fF to vip and 14 fF to vim, near the 20 fF aimed
+gives them 36.8 fF and 38.2 fF (all of each net, inside the cells too). The core's own
+extraction holds 21.3 fF and 21.9 fF of that and the network's 3.3 fF, so the straps and
+their coupling to the cells add about 12 fF to vip and 13 fF to vim, near the 20 fF aimed
 for and far from the 100 fF at which the differential margin would lose about 4 degrees
 at fs_cold. The bias lines
 leave the core through a channel under ed_rnet and ed_bias to the right, with a vss track
-under vbp and another between vbn and the pd lines, and rise into ed_bias in the order that
-keeps vbn between vss and vbp. vocm and the core supplies leave to the left. The supply
+under vbp and another between vbn and the pd and lpb lines, and rise into ed_bias in the
+order that keeps vbn between vss and vbp. ibias, lp and pd come up the right side of the
+macro from their pins and turn into ed_bias, ibias and lp into its bottom edge and pd into
+its right edge. vocm and the core supplies leave to the left. The supply
 rails run on metal4 across the top and the bottom, and metal3 columns at the sides join
 them.
 
