@@ -12,11 +12,11 @@ array set mos_size {
     bleed     {pfet_01v8_lvt  50 0.75 10  5}
     output    {pfet_01v8_lvt 200 0.75 40  5}
     outload   {nfet_01v8      36 0.5   6  3}
-    otapair   {nfet_01v8_lvt  32 3     8  2}
-    otamirror {pfet_01v8_lvt  11 2     2  1}
+    otapair   {nfet_01v8_lvt  32 2     8  2}
+    otamirror {pfet_01v8_lvt  16 2     2  1}
     otatail   {nfet_01v8      32 2     8  4}
     otacascode {nfet_01v8_lvt  8 0.5   2  1}
-    otadiode  {nfet_01v8       1 1.5   1  1}
+    otadiode  {nfet_01v8       1 1.1   1  1}
     otasource {pfet_01v8       5 1     1  1}
     pullup    {pfet_01v8       1 0.5   1  1}
     header    {pfet_01v8      40 0.25  8  4}
