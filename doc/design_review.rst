@@ -72,7 +72,8 @@ low-power mode added L1 to L3. A case whose cover is not built yet is on the pen
        node) and M11 (drain at 0.9 V) leaves I11 about 15% short of 4 Ix at L 0.5 um,
        and a longer L at high gm/Id makes vo1 too slow.
      - serious
-     - M11, M13 and MC at L 0.75 um and moderate gm/Id. The remaining 9% shortfall is
+     - M11, M13 and MC at L 0.75 um (0.85 um since the low-power mode, see L2) and moderate
+       gm/Id. The remaining 9% shortfall is
        absorbed in the tail current, and the cascode under MC was not needed.
      - iq_output with 30 samples at every corner (locked), loop at every corner.
        ``make rz-sweep`` runs loop, step and the model bench outside CI with Rz1 and Rz2 at

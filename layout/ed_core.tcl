@@ -9,8 +9,8 @@ array set mos_size {
     diode     {nfet_01v8       1 0.7   1  1}
     lpswitch  {nfet_01v8       4 0.15  1  1}
     tail      {nfet_01v8     288 2    72 18}
-    bleed     {pfet_01v8_lvt  50 0.75 10  5}
-    output    {pfet_01v8_lvt 200 0.75 40  5}
+    bleed     {pfet_01v8_lvt  50 0.85 10  5}
+    output    {pfet_01v8_lvt 200 0.85 40  5}
     outload   {nfet_01v8      36 0.5   6  3}
     otapair   {nfet_01v8_lvt  32 2     8  2}
     otamirror {pfet_01v8_lvt  16 2     2  1}

@@ -57,12 +57,12 @@ C {devices/lab_pin.sym} -20 120 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l28 lab=vss}
 T {replica bleed: M11 finger and length, 1:4, wide for vo1 headroom} 600 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -280 0 0 {name=MC1 W=50 L=0.75 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -280 0 0 {name=MC1 W=50 L=0.85 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -250 0 1 {name=l29 lab=tail}
 C {devices/lab_pin.sym} 580 -280 0 0 {name=l30 lab=vmcp}
 C {devices/lab_pin.sym} 620 -310 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 620 -280 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -280 0 0 {name=MC2 W=50 L=0.75 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -280 0 0 {name=MC2 W=50 L=0.85 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l33 lab=tail}
 C {devices/lab_pin.sym} 880 -280 0 0 {name=l34 lab=vmcm}
 C {devices/lab_pin.sym} 920 -310 0 1 {name=l35 lab=vdd}

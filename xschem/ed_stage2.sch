@@ -13,13 +13,13 @@ C {devices/iopin.sym} -400 -480 0 0 {name=p4 lab=vo1m}
 C {devices/iopin.sym} -400 -440 0 0 {name=p5 lab=outp}
 C {devices/iopin.sym} -400 -400 0 0 {name=p6 lab=outm}
 C {devices/iopin.sym} -400 -360 0 0 {name=p7 lab=vcmfb}
-T {gm/Id near 7, L 0.75 holds the replica error, W 200 keeps vo1 high; well on vdd, shared with MC1 and MC2} 0 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -480 0 0 {name=M13 W=200 L=0.75 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {gm/Id near 7; L 0.85 holds the replica error and keeps M3 and M4 out of triode when vo1 rises in lp slewing; W 200 keeps vo1 high; well on vdd, shared with MC1 and MC2} 0 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -480 0 0 {name=M13 W=200 L=0.85 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -450 0 1 {name=l1 lab=outp}
 C {devices/lab_pin.sym} -20 -480 0 0 {name=l2 lab=vo1m}
 C {devices/lab_pin.sym} 20 -510 0 1 {name=l3 lab=vddo}
 C {devices/lab_pin.sym} 20 -480 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -480 0 0 {name=M11 W=200 L=0.75 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -480 0 0 {name=M11 W=200 L=0.85 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -450 0 1 {name=l5 lab=outm}
 C {devices/lab_pin.sym} 280 -480 0 0 {name=l6 lab=vo1p}
 C {devices/lab_pin.sym} 320 -510 0 1 {name=l7 lab=vddo}
