@@ -36,22 +36,9 @@ unit: netlist build/requirements.stamp | tools
 signoff: netlist build/requirements.stamp
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# every bench at the crossing corners, outside CI, into doc/crossings.rst
-crossings: netlist build/requirements.stamp
-	$(PYTHON) scripts/crossings.py
-
-# outside CI: loop, step and the model bench with Rz1 and Rz2 at 80% and 120%, written to doc/rz_sweep.rst
-rz-sweep: tools build/requirements.stamp
-	$(PYTHON) scripts/rz_sweep.py
-
 # tables and plots of doc/datasheet.rst from a finished signoff run of every configuration
 datasheet: build/requirements.stamp
 	PYTHONPATH=python $(PYTHON) scripts/datasheet.py $(if $(COMMIT),--commit $(COMMIT))
-
-# outside CI: the model bench over load and source resistance, and the model over step size,
-# written to doc/model_sweeps.rst and doc/plots/
-model-sweeps: netlist layout build/requirements.stamp
-	PYTHONPATH=python $(PYTHON) scripts/model_sweeps.py
 
 build/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -98,3 +85,49 @@ picture: doc/ed_core_layout.png doc/eupnea_drive_layout.png
 
 doc/%_layout.png: build/layout/%.gds layout/picture.py build/requirements.stamp
 	$(PYTHON) layout/picture.py $< $@
+
+# Sweeps outside CI: configurations in sweeps/, recorded by scripts/record.py below the
+# hand-written part of their pages in doc/
+COMMA := ,
+RECORD = PYTHONPATH=python $(PYTHON) scripts/record.py
+toml_names = $(shell $(PYTHON) -c 'import sys, tomllib; print(",".join(item["name"] for path in sys.argv[2:] for item in tomllib.load(open(path, "rb")).get(sys.argv[1], [])))' $(1) $(2))
+SWEEP_BENCHES = $(subst $(COMMA), ,$(call toml_names,bench,signoff/eupnea.toml))
+CROSSINGS = $(call toml_names,corner,signoff/corners/project.toml sweeps/crossings.toml)
+
+# signoff sim exits 1 on a missed row, so the log keeps its status for the record to judge;
+# $(3) is a copy of the project to run in
+define simulate
+	@mkdir -p build/signoff
+	echo "signoff sim $(2) -j 2" > $(1).log
+	cd $(or $(3),.) && signoff sim $(2) -j 2 --out $(CURDIR)/$(1) >> $(CURDIR)/$(1).log 2>&1; \
+		echo "exit $$?" >> $(CURDIR)/$(1).log
+endef
+
+# every row at every crossing corner, held there even where it names fewer corners
+crossings: netlist layout build/requirements.stamp
+	$(call simulate,build/signoff/crossings,sweeps/crossings.toml $(SWEEP_BENCHES) --corner $(CROSSINGS))
+	$(RECORD) doc/crossings.rst crossings sweeps/crossings.toml "build/signoff/crossings=Crossing corners"
+
+# the schematic with Rz1 and Rz2 at 80% and 120%, each in a patched copy of the project
+rz-sweep: netlist layout build/requirements.stamp
+	$(call simulate,build/signoff/rz-100,sweeps/rz.toml loop step model --schematic)
+	for scale in 80 120; do \
+		copy=build/rz-sweep/$$scale; rm -rf $$copy; mkdir -p $$copy; \
+		git ls-files -z | xargs -0 cp -P --parents -t $$copy && \
+		patch -p1 -d $$copy < sweeps/rz_$$scale.patch && \
+		$(MAKE) -C $$copy netlist $(LVS_NETLISTS) > $$copy.log 2>&1 || exit 1; \
+		grep -q "L=$$(sed -n 's/^+.*name=Rz1 W=[0-9.]* L=\([0-9.]*\) .*/\1/p' sweeps/rz_$$scale.patch) " \
+			$$copy/build/lvs/ed_stage2.spice || { echo "$$copy: the netlist misses the patched Rz"; exit 1; }; \
+	done
+	$(call simulate,build/signoff/rz-80,sweeps/rz.toml loop step model --schematic -D scale=80,build/rz-sweep/80)
+	$(call simulate,build/signoff/rz-120,sweeps/rz.toml loop step model --schematic -D scale=120,build/rz-sweep/120)
+	$(RECORD) doc/rz_sweep.rst rz-sweep sweeps/rz.toml "build/signoff/rz-80=Rz at 80%" \
+		"build/signoff/rz-100=Rz at 100%" "build/signoff/rz-120=Rz at 120%"
+
+# the model bench over load, source resistance and step size
+model-sweeps: netlist layout build/requirements.stamp
+	$(call simulate,build/signoff/model-sweeps,sweeps/model.toml model)
+	$(RECORD) doc/model_sweeps.rst model-sweeps sweeps/model.toml "build/signoff/model-sweeps=Model sweeps" \
+		--plot doc/plots/model_load.png=cload=model_load_settling,transistor_load_settling \
+		--plot doc/plots/model_source.png=rsource=model_source_settling,transistor_source_settling \
+		--plot doc/plots/model_step_size.png=vstep=model_step_settling,transistor_step_settling

@@ -266,9 +266,9 @@ make test       # unit tests, then signoff run on every configuration in signoff
 make layout     # draw ed_core, ed_bias, ed_rnet and the macro into build/layout/ (Magic), and the netlists LVS reads
 make lef        # copy the macro's abstract from build/lef/ to lef/eupnea_drive.lef
 make picture    # redraw doc/ed_core_layout.png and doc/eupnea_drive_layout.png from the GDS (KLayout)
-make crossings  # every bench once at the crossing corners, outside CI (doc/crossings.rst)
-make rz-sweep   # loop, step and model with Rz1 and Rz2 at 80% and 120%, every corner, outside CI
-make model-sweeps  # model against transistors over load and source, and over step size (doc/model_sweeps.rst)
+make crossings  # every row at the ten crossing corners, outside CI (doc/crossings.rst)
+make rz-sweep   # loop, step and model with Rz1 and Rz2 at 80% and 120%, every corner, outside CI (doc/rz_sweep.rst)
+make model-sweeps  # model against transistors over load, source and step size (doc/model_sweeps.rst)
 make datasheet  # tables and curves of doc/datasheet.rst from a finished signoff run (COMMIT=...)
 ```
 
@@ -286,7 +286,7 @@ The testbench of a pd edge in the middle of an output step runs outside CI, from
 configuration:
 
 ```
-signoff sim benches/outside.toml pd_midstep --corner tt --samples 0
+signoff sim sweeps/outside.toml pd_midstep --corner tt --samples 0
 ```
 
 ## Files
@@ -302,5 +302,6 @@ signoff sim benches/outside.toml pd_midstep --corner tt --samples 0
 | python/eupnea/ | extractors for settling, phase margin (Tian's method), loaded open-loop gain, THD and wake-up, the behavioural model with its loop fit, and the model bench |
 | signoff/ | the configurations (eupnea for the whole circuit with its cells extracted, ed_core, ed_bias and ed_rnet for the drawn cells, eupnea_drive for the macro), the project's corners (corners/project.toml), the drawn core's cell entry that three configurations include (cells/ed_core.toml), copies of the locked limits, and the pending list |
 | tests/ | unit tests, with their own decks and a run log in tests/cases/, and the planted faults in tests/faults/ |
-| scripts/ | the runs outside CI (crossings, Rz sweep, model sweeps) and the datasheet's generator |
+| sweeps/ | the configurations run outside CI (crossing corners, Rz sweep, model sweeps, the pd_midstep testbench) and the patches of the Rz sweep |
+| scripts/ | the writer of the sweeps' records and the datasheet's generator |
 | doc/ | the datasheet, the model, the design review, the records of the runs outside CI, and the design failures in doc/failures/ |
