@@ -170,21 +170,22 @@ Error budget
 The budget gives the four errors that an ADC behind the driver sees, each at the corner
 where it is worst, and each also as a voltage at the output for the full 1.2 V step. The
 gain error, noise and settling error come from the model (python/eupnea/model.py) with the
-parameters that the model bench measured at each corner. The offset comes from the
-fixed-seed mismatch samples of the idle testbench on the extracted cells, turned into a
-3 sigma output offset by the model, and the resistor mismatch from the fixed-seed samples
-of the rnet testbench.
+parameters that the model bench measured at each corner. The offset is the sigma that
+the offset_sigma row judges over the fixed-seed mismatch samples of the idle testbench on
+the extracted cells, and the resistor mismatch is the 3 sigma range that the gain_network
+row judges over the fixed-seed samples of the rnet testbench.
 
 - Gain error is the closed-loop gain against -4, split into its causes. The finite loop
   gain uses the loaded open-loop gain of the aol testbench. The drawn resistor ratio is the
   ratio of Rf to Rin at the corner with no mismatch. The source term is the 50 Ohm source,
   which adds to Rin and so lowers the gain by about 1.2% at nominal resistance, by design.
   The drawn total is the model's closed-loop gain with all three, against -4. The resistor
-  mismatch is the spread of the network gain -Rf/(Rin + 50 Ohm) over the mismatch samples
-  of the gain_network row, given as sigma and as 3 sigma relative to the mean. The last
+  mismatch is half the 3 sigma range of the network gain -Rf/(Rin + 50 Ohm) that the
+  gain_network row judges, relative to its mean, and a third of that as sigma. The last
   line adds 3 sigma of it either way to the drawn total.
-- Offset is 3 sigma of the amplifier's input offset, over the feedback factor at the
-  output, and over the closed-loop gain at the input pins.
+- Offset is 3 sigma of the amplifier's input offset at the corner where offset_sigma is
+  judged, over the feedback factor at the output, and over the closed-loop gain at the
+  input pins.
 - Noise is the input-referred spectrum with the resistors and the source, integrated over
   the ADC band.
 - Settling error is what is left of the step 100 ns after the edge, as a fraction of the
@@ -230,10 +231,9 @@ Model against transistors
 The model's linear part uses the measured loop gain T(jw), and its slewing uses the
 measured slew rates, so the 0.1% settling time comes out of one loop. The specification
 wants it within 15% of the extracted transistors. The table gives both settling times at
-every corner. The transistor figure comes from the step that the model bench runs on the
-extracted cells, and err_pct is computed again from both and must match what the model
-bench printed. The last column is the err_pct that signoff judged, where the run holds the
-model row.
+every corner, as the model bench printed them. The transistor figure comes from the step
+that the model bench runs on the extracted cells, and err_pct is the one that signoff
+judged in the model_settling row.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin agreement
@@ -437,9 +437,10 @@ The tables, the run statement and the curves are written into datasheet_tables.r
 plots/ by ``make datasheet``, which runs scripts/datasheet.py on a finished sign-off run of
 every configuration, in build/signoff/eupnea and in the folders of ed_core, ed_bias, ed_rnet
 and eupnea_drive beside it. The script checks that the committed inputs of every run match
-the commit it names (HEAD, or ``make datasheet COMMIT=...``). It also checks that the
-figures it computes again match those that signoff judged: the offset sigma, the 3 sigma
-range of the resistor network, err_pct, the power-down currents in the pd logs, the
-wake-up time of each plotted run folder and the worst figure of each drawn cell's row. It
-stops with an error on a missing or garbled report, values file, table, extracted netlist
-or run folder.
+the commit it names (HEAD, or ``make datasheet COMMIT=...``). The statistics of mismatch
+samples, err_pct, the phase margins and wake-up times in the curves and the worst figure
+of each drawn cell's row are taken from signoff's values and tables as they are. The
+split of the power-down current by pin, the settling times in the model table and the
+output levels come from what the testbenches printed in their run folders. It stops with
+an error on a missing or garbled report, values file, table, extracted netlist or run
+folder.

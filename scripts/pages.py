@@ -33,7 +33,7 @@ def paragraph(words, width=90):
 def list_table(header, rows, widths=None):
     text = [".. list-table::", "   :header-rows: 1"] + ([f"   :widths: {widths}"] if widths else []) + [""]
     for cells in [header] + rows:
-        text += [f"   * - {cells[0]}".rstrip()] + [f"     - {cell}".rstrip() for cell in cells[1:]]
+        text += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
     return text + [""]
 
 

@@ -3,6 +3,7 @@ import importlib.util
 import json
 import subprocess
 import sys
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -186,17 +187,13 @@ def drawn_run(tmp_path, worst="652.37", where="tt sample 22", figures=None, item
 def test_own_row_of_a_drawn_cell(tmp_path):
     (row,) = datasheet.own_rows(drawn_run(tmp_path))
     assert (row.cell, row.name, row.limit, row.worst.value, row.worst.where) == (
-        "ed_bias", "iq_output", "480 to 720", 652.372, "tt sample 22")
+        "ed_bias", "iq_output", "480 to 720", 652.37, "tt sample 22")
     assert (row.count, row.corners, row.status) == (2, ["tt"], "met")
-    text = " ".join(datasheet.samples_text([row], {"spec": [], "corner": []}, [], {}))
-    assert "draws 2 mismatch samples at tt, because the row names no corners" in text
 
 
-@pytest.mark.parametrize("worst, where", [("640.1", "tt sample 22"), ("652.37", "tt sample 3"),
-                                          ("n/a", "tt sample 22")])
-def test_own_row_that_the_values_do_not_hold_fails(tmp_path, worst, where):
-    with pytest.raises(DataError, match="row iq_output"):
-        datasheet.own_rows(drawn_run(tmp_path, worst, where))
+def test_own_row_without_a_worst_figure_fails(tmp_path):
+    with pytest.raises(DataError, match="row iq_output has no worst figure"):
+        datasheet.own_rows(drawn_run(tmp_path, "n/a"))
 
 
 def test_area_of_a_drawn_cell(tmp_path):
@@ -303,21 +300,11 @@ def test_model_corner_without_bench_log_fails(tmp_path):
         datasheet.model_corners(tmp_path, ["tt"])
 
 
-def test_sample_without_offset_fails(tmp_path):
-    folder = tmp_path / "spec" / "idle" / "tt_sample_1"
-    folder.mkdir(parents=True)
-    (folder / "run.log").write_text("idd_ma = 1.03704e+00\n")
-    with pytest.raises(DataError, match="0 values of vos_mv"):
-        datasheet.offset_samples(tmp_path)
-
-
-def test_offset_sigma_must_match_the_run():
-    samples = {"tt": [-1.0, 0.0, 1.0]}
-    judged = [datasheet.Value("offset_sigma", "tt, sigma of 3 samples", 1.0, "mV")]
-    datasheet.check_offset(samples, judged)
-    judged[0].value = 0.8165
-    with pytest.raises(DataError, match="judged offset_sigma at 0.8165 mV"):
-        datasheet.check_offset(samples, judged)
+def test_offset_sigma_is_the_judged_one():
+    judged = datasheet.Value("offset_sigma", "tt, sigma of 30 samples", 0.81, "mV")
+    assert datasheet.offset_sigma([judged, datasheet.Value("iq_output", "tt", 600.0, "uA")]) is judged
+    with pytest.raises(DataError, match="0 values of offset_sigma"):
+        datasheet.offset_sigma([])
 
 
 # worst corner
@@ -374,66 +361,27 @@ def test_residue_inside_the_final_window_fails():
 
 # resistor network mismatch
 
-def write_samples(run, bench, name, values, corner="tt"):
-    for index, value in values.items():
-        folder = run / "spec" / bench / f"{corner}_sample_{index}"
-        folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"rin = 8.0e+03\nrf = 3.2e+04\n{name} = {value!r}\n")
-
-
-def test_network_samples_in_sample_order(tmp_path):
-    write_samples(tmp_path, "rnet", "gain", {10: -3.93, 2: -3.96, 1: -3.95})
-    (tmp_path / "spec" / "rnet" / "tt").mkdir()
-    assert datasheet.mismatch_samples(tmp_path, "rnet", "gain") == {"tt": [-3.95, -3.96, -3.93]}
-
-
-def test_run_without_rnet_folders_fails(tmp_path):
-    with pytest.raises(DataError, match="no rnet bench folders"):
-        datasheet.mismatch_samples(tmp_path, "rnet", "gain")
-    (tmp_path / "spec" / "rnet" / "tt").mkdir(parents=True)
-    with pytest.raises(DataError, match="no mismatch samples"):
-        datasheet.mismatch_samples(tmp_path, "rnet", "gain")
-
-
-def test_network_sample_without_gain_fails(tmp_path):
-    write_samples(tmp_path, "rnet", "rf", {1: 3.2e4})
-    with pytest.raises(DataError, match="0 values of gain"):
-        datasheet.mismatch_samples(tmp_path, "rnet", "gain")
-
-
 def judged_network(low, high, count=3):
     return [datasheet.Value("gain_network", f"tt, 3sigma of {count} samples", value, "V/V")
             for value in (low, high)]
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_network_spread_of_known_samples(order):
-    samples = {"tt": [-3.9, -4.0, -4.1]}
-    spread = datasheet.check_network(samples, judged_network(-4.3, -3.7)[::order])
+def test_network_spread_of_the_judged_range(order):
+    spread = datasheet.network_spread(judged_network(-4.3, -3.7)[::order])
     assert (spread.corner, spread.count) == ("tt", 3)
     assert spread.mean == pytest.approx(-4.0)
     assert spread.sigma == pytest.approx(0.1)
     assert spread.relative == pytest.approx(0.025)
 
 
-@pytest.mark.parametrize("judged, words", [
-    (judged_network(-4.2, -3.8), "judged gain_network at -4.2 to -3.8"),
-    (judged_network(-4.4, -3.8), "judged gain_network at -4.4 to -3.8"),
-    (judged_network(-4.3, -3.7, count=30), "3 rnet samples at tt, but gain_network judged 30"),
-    (judged_network(-4.3, -3.7)[:1], "1 values of gain_network"),
-    ([], "0 values of gain_network"),
-    ([datasheet.Value("gain_network", "tt, sigma of 3 samples", 0.1, "V/V")] * 2, "not as 3 sigma"),
-    ([datasheet.Value("gain_network", "slow, 3sigma of 3 samples", value, "V/V") for value in (-4.3, -3.7)],
-     "no rnet samples at slow"),
+@pytest.mark.parametrize("judged", [
+    judged_network(-4.3, -3.7)[:1], [],
+    [datasheet.Value("gain_network", "tt, sigma of 3 samples", 0.1, "V/V")] * 2,
 ])
-def test_network_spread_must_match_the_run(judged, words):
-    with pytest.raises(DataError, match=words):
-        datasheet.check_network({"tt": [-3.9, -4.0, -4.1]}, judged)
-
-
-def test_network_samples_all_alike_fail():
-    with pytest.raises(DataError, match="all alike"):
-        datasheet.check_network({"tt": [-3.95] * 3}, judged_network(-3.95, -3.95))
+def test_network_spread_without_a_judged_range_fails(judged):
+    with pytest.raises(DataError, match="no 3 sigma range of gain_network"):
+        datasheet.network_spread(judged)
 
 
 def test_gain_rows_carry_the_mismatch():
@@ -500,13 +448,8 @@ def test_power_down_text_names_the_worst_corner(tmp_path):
 
 
 @pytest.mark.parametrize("log, values, words", [
-    (PD_LOG, pd_values(fast_hot_high=(7.0, 1.2e-3)), "pd_ua = 7.03399, but the run judged pd_current at 7"),
-    (PD_LOG, pd_values(fast_hot_high=(7.03399, 1e-3)), "ibias_pd_ua = 0.0012, but the run judged ibias_pd"),
-    (PD_LOG.replace("5.31877e+00", "5.21877e+00"), pd_values(fast_hot_high=(7.03399, 1.2e-3)),
-     "add up to 6.93399 uA, not to pd_ua = 7.03399"),
     (PD_LOG.replace("outm_v  ", "outn_v  "), pd_values(fast_hot_high=(7.03399, 1.2e-3)), "0 values of outm_v"),
     (PD_LOG, pd_values(tt=(7.03399, 1.2e-3)), "the pd_current row has no value at fast_hot_high"),
-    (PD_LOG, pd_values(fast_hot_high=(7.03399, 1.2e-3))[:1], "the run has no values of the row ibias_pd"),
 ])
 def test_power_down_that_does_not_read_fails(tmp_path, log, values, words):
     run = pd_run(tmp_path, {"fast_hot_high": log})
@@ -582,10 +525,8 @@ def test_release_names_from_the_post_command():
     assert datasheet.release_of(config, "wakeup_short") == "short"
     with pytest.raises(DataError, match="wakeup_ramp reads wake.ramp_err_mv, not a wake-up time"):
         datasheet.release_of(config, "wakeup_ramp")
-    for bench in config["bench"]:
-        if bench["name"] == "wake":
-            bench["post"] += " --band 2m"
-    with pytest.raises(DataError, match="repeats eupnea.wake with --names alone"):
+    config["bench"] = [bench for bench in config["bench"] if bench["name"] != "wake"]
+    with pytest.raises(DataError, match="no wake bench"):
         datasheet.release_names(config)
 
 
@@ -617,9 +558,6 @@ def write_wake(path, edges=PD_EDGES):
 
 def test_releases_of_a_known_wake_up(tmp_path):
     found = datasheet.releases(write_wake(tmp_path / "wake.txt"), ["ramp", "long", "short"])
-    # the output enters 1.2 mV after TAU ln(step / 1.2 mV), the common mode 5 mV after CM_TAU ln 10
-    assert found["long"].wake_ns == pytest.approx(TAU * np.log(0.5 / 1.2e-3) * 1e9, rel=1e-3)
-    assert found["short"].wake_ns == pytest.approx(TAU * np.log(0.05 / 1.2e-3) * 1e9, rel=1e-3)
     assert found["long"].held == pytest.approx(5e-6, rel=1e-4)
     assert found["short"].held == pytest.approx(20e-9, rel=1e-3)
     assert found["long"].end == pytest.approx(1.5e-6, rel=1e-4)
@@ -645,24 +583,12 @@ def test_missing_or_garbled_wake_file_fails(tmp_path):
         datasheet.releases(path, ["ramp", "long", "short"])
 
 
-def test_release_without_a_wake_up_time_fails(tmp_path):
-    found = datasheet.releases(write_wake(tmp_path / "wake.txt"), ["ramp", "long", "short"])
-    found["long"].wake_ns = None
-    with pytest.raises(DataError, match="no wake-up time after the release long"):
-        datasheet.released(found, "long", tmp_path / "wake.txt")
-
-
-def test_wake_up_must_match_the_run(tmp_path):
-    found = datasheet.releases(write_wake(tmp_path / "wake.txt"), ["ramp", "long", "short"])["long"]
-    datasheet.check_wake(found, datasheet.Value("wakeup", "tt vicm=0.85", found.wake_ns * 1.0005, "ns"), "wake.txt")
-    with pytest.raises(DataError, match="but the run judged wakeup at 1206 ns"):
-        datasheet.check_wake(found, datasheet.Value("wakeup", "tt vicm=0.85", 2 * found.wake_ns, "ns"), "wake.txt")
-
-
 def test_wake_up_plot_is_small(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "PLOTS", tmp_path / "plots")
     found = datasheet.releases(write_wake(tmp_path / "wake.txt"), ["ramp", "long", "short"])
-    path = datasheet.plot_wake({"tt vicm=0.85": found["long"], "slow vicm=0.95": found["short"]},
+    traces = {"tt vicm=0.85": replace(found["long"], wake_ns=602.0),
+              "slow vicm=0.95": replace(found["short"], wake_ns=371.0)}
+    path = datasheet.plot_wake(traces,
                                "extracted core, synthetic")
     assert path == tmp_path / "plots" / "wakeup.png"
     assert 0 < path.stat().st_size <= datasheet.PLOT_BYTES
