@@ -94,11 +94,12 @@ toml_names = $(shell $(PYTHON) -c 'import sys, tomllib; print(",".join(item["nam
 SWEEP_BENCHES = $(subst $(COMMA), ,$(call toml_names,bench,signoff/eupnea.toml))
 CROSSINGS = $(call toml_names,corner,signoff/corners/project.toml sweeps/crossings.toml)
 
-# signoff sim exits 1 on a missed row, so the log keeps its status for the record to judge;
-# $(3) is a copy of the project to run in
+# The log begins with the commit and the command and ends with the exit status, which the
+# record judges, because signoff sim exits 1 on a missed row too. $(3) is a copy to run in.
 define simulate
 	@mkdir -p build/signoff
-	echo "signoff sim $(2) -j 2" > $(1).log
+	echo "commit $$(git describe --always --dirty)" > $(1).log
+	echo "signoff sim $(2) -j 2" >> $(1).log
 	cd $(or $(3),.) && signoff sim $(2) -j 2 --out $(CURDIR)/$(1) >> $(CURDIR)/$(1).log 2>&1; \
 		echo "exit $$?" >> $(CURDIR)/$(1).log
 endef
