@@ -242,22 +242,23 @@ judged in the model_settling row.
 Load and step size
 ------------------
 
-The model bench was also run away from the bench's own 2 pF load and 50 Ohm source, with
-its parameters measured again at each point (``make model-sweeps``, run at commit 629555e,
-whose full tables are in model_sweeps.rst). With the load from 1 pF to 4 pF per side the
-model stays within 15% of the extracted transistors at tt and slow. Its largest gaps, 12.8%
-and 13.8% at tt with 3 pF and 4 pF and 12.4% at slow with 4 pF, come where the step rings
-across the 0.1% band, so a small change in the ring moves the settling time by a whole
-cycle. The settling times of both, model and extracted core, against the load:
+The model bench was also run away from the bench's own 2 pF load, 50 Ohm source and
+1.2 Vppd step, with its parameters measured again at each point (``make model-sweeps``, run
+at commit e413a8f on the extracted cells, whose tables are in model_sweeps.rst). With the
+load from 1 pF to 4 pF per side the model stays within 15% of the transistors at tt and
+slow. Its largest gap, 13.4% at tt with 3 pF, comes where the step rings across the 0.1%
+band, so a small change in the ring moves the settling time by a whole cycle. The
+settling times of both, model and transistors, against the load in pF:
 
 .. image:: plots/model_load.png
    :alt: settling time against load, model and transistors
 
-The model alone gives the settling time against the size of the output step, from 0.1 Vppd
-to 1.6 Vppd at tt and slow, at the bench's load and source. A larger step slews for longer:
+The same run moves the input step of the step testbench from 25 mV to 400 mV, which is
+0.1 Vppd to 1.6 Vppd at the output, at tt and slow. A larger step slews for longer, and
+the model's gap grows with it to 7.9% at slow with the largest step:
 
 .. image:: plots/model_step_size.png
-   :alt: model settling time against step size
+   :alt: settling time against the input step, model and transistors
 
 Power-down
 ----------
