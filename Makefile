@@ -91,7 +91,6 @@ doc/%_layout.png: build/layout/%.gds layout/picture.py build/requirements.stamp
 COMMA := ,
 RECORD = PYTHONPATH=python $(PYTHON) scripts/record.py
 toml_names = $(shell $(PYTHON) -c 'import sys, tomllib; print(",".join(item["name"] for path in sys.argv[2:] for item in tomllib.load(open(path, "rb")).get(sys.argv[1], [])))' $(1) $(2))
-SWEEP_BENCHES = $(subst $(COMMA), ,$(call toml_names,bench,signoff/eupnea.toml))
 CROSSINGS = $(call toml_names,corner,signoff/corners/project.toml sweeps/crossings.toml)
 
 # The log begins with the commit and the command and ends with the exit status, which the
@@ -104,9 +103,12 @@ define simulate
 		echo "exit $$?" >> $(CURDIR)/$(1).log
 endef
 
-# every row at every crossing corner, held there even where it names fewer corners
+# every row at every crossing corner, held there even where it names fewer corners; rnet is
+# left out because signoff refuses a corner's vdd for a deck with no supply
+CROSSING_BENCHES = $(filter-out rnet,$(subst $(COMMA), ,$(call toml_names,bench,signoff/eupnea.toml)))
+
 crossings: netlist layout build/requirements.stamp
-	$(call simulate,build/signoff/crossings,sweeps/crossings.toml $(SWEEP_BENCHES) --corner $(CROSSINGS))
+	$(call simulate,build/signoff/crossings,sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS))
 	$(RECORD) doc/crossings.rst crossings sweeps/crossings.toml "build/signoff/crossings=Crossing corners"
 
 # the schematic with Rz1 and Rz2 at 80% and 120%, each in a patched copy of the project

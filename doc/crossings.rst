@@ -15,8 +15,12 @@ corner, so rows that name only tt, or only slow and fast (supply_current, stage1
 pd_current_tt, thd and the like), are judged at the crossings too, against their own
 limits. Rows with mismatch samples draw their 30 samples at each crossing. Each row keeps
 its own source common modes and temperature (noise runs at 125 C everywhere). The locked
-corners are left to the sign-off run, and rows that the sign-off configuration gains later
-are picked up by the include.
+corners are left to the sign-off run, and rows and testbenches that the sign-off
+configuration gains later are picked up by the include.
+
+The rnet testbench is left out. The resistor network has no supply, and signoff refuses to
+run a deck that never uses {vdd} at a corner that sets it, so gain_network stays at tt in
+the sign-off run.
 
 The testbenches simulate the three drawn cells as extracted, except cm1, cm2, headroom and
 stage_ac, which compose the core from its schematic leaves around the extracted bias block

@@ -17,7 +17,7 @@ def read_log(path):
     lines = read_text(path, "run log").splitlines()
     if len(lines) < 3 or not lines[0].startswith("commit ") or not lines[-1].startswith("exit "):
         raise DataError(f"{path}: the run did not finish")
-    return lines[0].split()[1], lines[1], int(lines[-1].split()[1]), lines[-2].strip()
+    return lines[0].split()[1], lines[1], int(lines[-1].split()[1]), lines[-2].replace(f"{ROOT}/", "").strip()
 
 
 # worst value at each corner
