@@ -6,7 +6,7 @@ array set mos_size {
     cascode   {nfet_01v8_lvt  64 0.35 16  4}
     load      {pfet_01v8      80 1    16  4}
     replica   {pfet_01v8      20 1     4  2}
-    diode     {nfet_01v8       1 0.7   1  1}
+    diode     {nfet_01v8       1 0.5   1  1}
     lpswitch  {nfet_01v8       4 0.15  1  1}
     tail      {nfet_01v8     288 2    72 18}
     bleed     {pfet_01v8_lvt  50 0.85 10  5}

@@ -73,13 +73,13 @@ C {devices/lab_pin.sym} 1220 -450 0 1 {name=l43 lab=vcn}
 C {devices/lab_pin.sym} 1180 -480 0 0 {name=l44 lab=vbp}
 C {devices/lab_pin.sym} 1220 -510 0 1 {name=l45 lab=vdd}
 C {devices/lab_pin.sym} 1220 -480 0 1 {name=l46 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -280 0 0 {name=M6a W=1 L=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -280 0 0 {name=M6a W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -310 0 1 {name=l47 lab=vcn}
 C {devices/lab_pin.sym} 1180 -280 0 0 {name=l48 lab=vcn}
 C {devices/lab_pin.sym} 1220 -250 0 1 {name=l49 lab=tail}
 C {devices/lab_pin.sym} 1220 -280 0 1 {name=l50 lab=vss}
 T {second half of the diode, opened in lp so the diode keeps its current density; the switch sits on the tail for overdrive} 1200 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -120 0 0 {name=M6b W=1 L=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -120 0 0 {name=M6b W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -150 0 1 {name=l61 lab=vcn}
 C {devices/lab_pin.sym} 1180 -120 0 0 {name=l62 lab=vcn}
 C {devices/lab_pin.sym} 1220 -90 0 1 {name=l63 lab=ncs}
