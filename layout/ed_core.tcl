@@ -26,7 +26,7 @@ array set mos_size {
 # res_high_po sizes: generator width, total L (um), segments in series
 array set res_size {
     degeneration {5p73   7.8 1}
-    zero         {1p41   5.5 1}
+    zero         {1p41   6.84 1}
     detector     {0p35 107   7}
     cmzero       {0p69  20   1}
 }
@@ -370,7 +370,8 @@ foreach side {-1 1} suffix {1 2} out {outp outm} vo1 {vo1m vo1p} zero {zp zm} so
     set edge [expr {$core_half + [i $side_gap]}]
     lassign [resistor $rs degeneration $side $edge $column_y] rs_box rs_vss rs_source
     set edge [expr {abs([outer_edge $rs_box $side]) + $res_gap}]
-    lassign [resistor Rz$suffix zero $side $edge $column_y first] rz_box rz_vo1 rz_zero
+    # Rz hangs below the column centre, so its upper end stays clear of the detector's output route
+    lassign [resistor Rz$suffix zero $side $edge [expr {$column_y - [i 1.5]}] first] rz_box rz_vo1 rz_zero
     set edge [expr {abs([outer_edge $rz_box $side]) + $res_gap}]
     lassign [resistor RCM$suffix detector $side $edge $column_y] rcm_box rcm_cmd rcm_out
     set edge [expr {abs([outer_edge $rcm_box $side]) + $cap_gap}]

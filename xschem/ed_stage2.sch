@@ -44,18 +44,18 @@ C {sky130_fd_pr/res_high_po.sym} 320 -80 0 0 {name=Rs12 W=5.73 L=7.8 model=res_h
 C {devices/lab_pin.sym} 320 -110 0 1 {name=l20 lab=s12}
 C {devices/lab_pin.sym} 320 -50 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 300 -80 0 0 {name=l22 lab=vss}
-T {Miller RC, bottom plate on the output} 600 -560 0 0 0.2 0.2 {}
+T {Miller RC, bottom plate on the output; Rz near 1.85 kOhm damps the ringing after slewing at the fast corners} 600 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -480 0 0 {name=Cc1 model=cap_mim_m3_1 W=26.3 L=26.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -510 0 1 {name=l23 lab=zp}
 C {devices/lab_pin.sym} 620 -450 0 1 {name=l24 lab=outp}
-C {sky130_fd_pr/res_high_po.sym} 620 -280 0 0 {name=Rz1 W=1.41 L=5.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 -280 0 0 {name=Rz1 W=1.41 L=6.84 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 -310 0 1 {name=l25 lab=zp}
 C {devices/lab_pin.sym} 620 -250 0 1 {name=l26 lab=vo1m}
 C {devices/lab_pin.sym} 600 -280 0 0 {name=l27 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -480 0 0 {name=Cc2 model=cap_mim_m3_1 W=26.3 L=26.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -510 0 1 {name=l28 lab=zm}
 C {devices/lab_pin.sym} 920 -450 0 1 {name=l29 lab=outm}
-C {sky130_fd_pr/res_high_po.sym} 920 -280 0 0 {name=Rz2 W=1.41 L=5.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 920 -280 0 0 {name=Rz2 W=1.41 L=6.84 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 920 -310 0 1 {name=l30 lab=zm}
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l31 lab=vo1p}
 C {devices/lab_pin.sym} 900 -280 0 0 {name=l32 lab=vss}
