@@ -104,11 +104,12 @@ CROSSINGS = $(call toml_names,corner,signoff/corners/project.toml sweeps/crossin
 
 # The log begins with the commit and the command and ends with the exit status, which the
 # record judges, because signoff sim exits 1 on a missed row too. $(3) is a copy to run in.
+SWEEP_JOBS ?= 2
 define simulate
 	@mkdir -p build/signoff
 	echo "commit $$(git describe --always --dirty)" > $(1).log
-	echo "signoff sim $(2) -j 2" >> $(1).log
-	cd $(or $(3),.) && signoff sim $(2) -j 2 --out $(CURDIR)/$(1) >> $(CURDIR)/$(1).log 2>&1; \
+	echo "signoff sim $(2) -j $(SWEEP_JOBS)" >> $(1).log
+	cd $(or $(3),.) && signoff sim $(2) -j $(SWEEP_JOBS) --out $(CURDIR)/$(1) >> $(CURDIR)/$(1).log 2>&1; \
 		echo "exit $$?" >> $(CURDIR)/$(1).log
 endef
 
