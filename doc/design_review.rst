@@ -234,7 +234,10 @@ low-power mode added L1 to L3. A case whose cover is not built yet is on the pen
      - serious
      - M6 is two halves, M6a and M6b, and MLS (gate lpb) opens M6b in lp, so the diode
        keeps its current density. MLS and MLP join the headroom table, each in the mode in
-       which it conducts.
+       which it conducts. The first extracted run found one more case: M3 and M4 at
+       43.3 mV during the step at fs_hot_high with lp high, where vo1 rises as M11 or M13
+       turns off. M11, M13 and the bleed went to L 0.85 and the diode halves to L 0.5
+       (failure note "First-stage loads in triode during a step in the low-power mode").
      - headroom_lp at every corner and both source common modes, through idle and a
        full-scale step.
    * - L3
