@@ -3,7 +3,6 @@ import importlib.util
 import json
 import subprocess
 import sys
-from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -76,54 +75,31 @@ def test_run_without_committed_inputs_fails():
         datasheet.check_inputs(report, datasheet.commit_of("HEAD"), "eupnea")
 
 
-def test_sources_of_the_benches():
-    found = datasheet.sources(datasheet.load(datasheet.CONFIG))
-    assert found["step"] == found["loop"] == found["noise"] == found["pd"] == found["wake"] == "extracted"
-    assert found["cm1"] == found["headroom"] == found["stage_ac"] == "extracted ed_bias and ed_rnet"
-    assert found["model"] == "model and extracted"
-    assert found["rnet"] == "extracted ed_rnet"
+def cells_netlist(folder, bench, *cells):
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(f"* The cells of bench {bench}\n"
+                                        + "".join(f"* {cell}, extracted by Magic\n" for cell in cells))
 
 
-def test_sources_of_the_drawn_cells_runs():
-    assert datasheet.sources(datasheet.load("signoff/ed_core.toml")) == {"step": "extracted ed_core"}
-    assert datasheet.sources(datasheet.load("signoff/ed_bias.toml")) == {"idle": "extracted ed_bias and ed_core"}
-    found = datasheet.sources(datasheet.load("signoff/eupnea_drive.toml"))
-    assert found == {"step": "extracted eupnea_drive", "response": "extracted eupnea_drive"}
+def test_sources_from_the_cells_that_signoff_extracted(tmp_path):
+    cells_netlist(tmp_path / "cm1" / "tt", "cm1", "ed_bias", "ed_rnet")
+    cells_netlist(tmp_path / "cm1" / "slow", "cm1", "ed_rnet", "ed_bias")
+    assert datasheet.source_label(datasheet.bench_source(tmp_path / "cm1")) == "extracted ed_bias and ed_rnet"
+    assert datasheet.source_label(frozenset(datasheet.LEAVES)) == "extracted"
+    assert datasheet.source_label(frozenset()) == "schematic"
 
 
-def test_drawn_cells_from_the_library_and_the_cells():
-    config = {"library": {"cells": ["ed_rnet"], "layout": "build/layout/ed_rnet.gds"},
-              "cell": [{"name": "ed_core", "layout": "build/layout/ed_core.gds"}, {"name": "ed_bias"}]}
-    assert datasheet.drawn_cells(config) == {"ed_rnet", "ed_core"}
-    del config["library"]["layout"]
-    assert datasheet.drawn_cells(config) == {"ed_core"}
-
-
-def test_a_composed_deck_keeps_its_leaves_as_schematics(tmp_path, monkeypatch):
-    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
-    (tmp_path / "cells.spice").write_text(
-        ".subckt top a b\nxleaf a b leaf\nxdrawn a b drawn\n.ends\n"
-        ".subckt leaf a b\nr1 a b 1k\n.ends\n.subckt drawn a b\nr1 a b 1k\n.ends\n")
-    (tmp_path / "bench.sp").write_text("* bench\n.include cells.spice\nx1 a b\n+ top\n"
-                                       "xm a b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1\n"
-                                       ".control\nx = 1\n.endc\n")
-    assert datasheet.simulated("bench.sp", {"drawn"}) == ({"drawn"}, {"leaf"})
-    assert datasheet.simulated("bench.sp", {"top"}) == ({"top"}, set())
-    assert datasheet.source_label({"drawn"}, {"leaf"}) == "extracted drawn"
-
-
-def test_deck_with_a_missing_include_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
-    (tmp_path / "bench.sp").write_text("* bench\n.include ../gone/cells.spice\n")
-    with pytest.raises(DataError, match="no such deck"):
-        datasheet.simulated("bench.sp", set())
-
-
-def test_deck_of_no_project_cell_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
-    (tmp_path / "bench.sp").write_text("* bench\nxm a b 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1\n")
-    with pytest.raises(DataError, match="simulates none of the project's cells"):
-        datasheet.simulated("bench.sp", set())
+@pytest.mark.parametrize("folders, words", [
+    ({"tt": ("step", "ed_core"), "slow": ("step", "ed_core", "ed_bias")}, "different cells"),
+    ({"tt": ("loop", "ed_core")}, "no header naming the bench step"),
+    ({}, "no run folders"),
+])
+def test_sources_that_do_not_agree_or_are_missing_fail(tmp_path, folders, words):
+    (tmp_path / "step").mkdir()
+    for corner, (bench, *cells) in folders.items():
+        cells_netlist(tmp_path / "step" / corner, bench, *cells)
+    with pytest.raises(DataError, match=words):
+        datasheet.bench_source(tmp_path / "step")
 
 
 # summing nodes
@@ -185,21 +161,25 @@ def drawn_run(tmp_path, worst="652.37", where="tt sample 22", figures=None, item
 
 
 def test_own_row_of_a_drawn_cell(tmp_path):
-    (row,) = datasheet.own_rows(drawn_run(tmp_path))
-    assert (row.cell, row.name, row.limit, row.worst.value, row.worst.where) == (
-        "ed_bias", "iq_output", "480 to 720", 652.37, "tt sample 22")
-    assert (row.count, row.corners, row.status) == (2, ["tt"], "met")
+    (line,) = datasheet.judged_lines(drawn_run(tmp_path), {"idle": "extracted ed_bias"}, ["iq_output"])
+    assert line == ["iq_output", "480 to 720", "652.37", "uA", "tt sample 22", "2", "extracted ed_bias", "met"]
 
 
 def test_own_row_without_a_worst_figure_fails(tmp_path):
     with pytest.raises(DataError, match="row iq_output has no worst figure"):
-        datasheet.own_rows(drawn_run(tmp_path, "n/a"))
+        datasheet.judged_lines(drawn_run(tmp_path, "n/a"), {"idle": "extracted ed_bias"}, ["iq_output"])
+
+
+def test_row_missing_from_the_table_fails(tmp_path):
+    run = drawn_run(tmp_path)
+    run.config["spec"][0]["about"] = "another description"
+    with pytest.raises(DataError, match="row iq_output is not in the run's table"):
+        run.line("iq_output")
 
 
 def test_area_of_a_drawn_cell(tmp_path):
-    area = datasheet.cell_area(drawn_run(tmp_path), "ed_bias")
-    assert (area.area, area.wiring) == (1734.4684, 131.52642)
-    assert (area.drc, area.lvs) == ("pass (drc of ed_bias)", "pass (lvs of ed_bias)")
+    assert datasheet.cell_area(drawn_run(tmp_path), "ed_bias") == [
+        "ed_bias", "1734", "132", "pass (drc of ed_bias)", "pass (lvs of ed_bias)", "signoff/ed_bias.toml"]
 
 
 def test_area_without_its_figure_or_result_fails(tmp_path):
@@ -300,13 +280,6 @@ def test_model_corner_without_bench_log_fails(tmp_path):
         datasheet.model_corners(tmp_path, ["tt"])
 
 
-def test_offset_sigma_is_the_judged_one():
-    judged = datasheet.Value("offset_sigma", "tt, sigma of 30 samples", 0.81, "mV")
-    assert datasheet.offset_sigma([judged, datasheet.Value("iq_output", "tt", 600.0, "uA")]) is judged
-    with pytest.raises(DataError, match="0 values of offset_sigma"):
-        datasheet.offset_sigma([])
-
-
 # worst corner
 
 @pytest.mark.parametrize("order", [["slow", "fast"], ["fast", "slow"]])
@@ -330,6 +303,8 @@ def test_worst_place_of_each_corner_in_either_order(first, second):
     greatest = datasheet.by_corner(values, "pm_differential")["fs_cold"]
     assert least.value == min(first, second) and greatest.value == max(first, second)
     assert least.folder == ("fs_cold_vicm_0.85" if first < second else "fs_cold_vicm_0.95")
+    with pytest.raises(DataError, match="the pm_differential row has no value at tt"):
+        datasheet.by_corner(values, "pm_differential", names=["fs_cold", "tt"])
 
 
 def test_slowest_corner_joins_tt_and_fast():
@@ -368,11 +343,10 @@ def judged_network(low, high, count=3):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_network_spread_of_the_judged_range(order):
-    spread = datasheet.network_spread(judged_network(-4.3, -3.7)[::order])
-    assert (spread.corner, spread.count) == ("tt", 3)
-    assert spread.mean == pytest.approx(-4.0)
-    assert spread.sigma == pytest.approx(0.1)
-    assert spread.relative == pytest.approx(0.025)
+    corner, count, mean, relative = datasheet.network_spread(judged_network(-4.3, -3.7)[::order])
+    assert (corner, count) == ("tt", 3)
+    assert mean == pytest.approx(-4.0)
+    assert relative == pytest.approx(0.025)
 
 
 @pytest.mark.parametrize("judged", [
@@ -386,7 +360,7 @@ def test_network_spread_without_a_judged_range_fails(judged):
 
 def test_gain_rows_carry_the_mismatch():
     gain = {"loop_gain": -0.00067, "ratio": 0.0, "source": -0.01479, "total": -0.01545}
-    spread = datasheet.Spread("tt", 30, -3.95, 0.0158)
+    spread = ("tt", 30, -3.95, 0.004)
     rows = dict(datasheet.gain_rows(gain, spread))
     assert rows["total, as drawn"] == "-1.545 %"
     assert rows["resistor mismatch, sigma (30 samples at tt)"] == "0.400 %"
@@ -425,26 +399,10 @@ def test_power_down_of_each_corner(tmp_path):
     run = pd_run(tmp_path, {"tt": tt_log(), "fast_hot_high": PD_LOG})
     leakages = datasheet.power_down(run, pd_values(tt=(0.04202, 2e-5), fast_hot_high=(7.03399, 1.2e-3)),
                                     ["tt", "fast_hot_high"])
-    assert leakages == [datasheet.Leakage("tt", 0.04202, 0.012, 0.03, 2e-5, 0.948, 0.870211),
-                        datasheet.Leakage("fast_hot_high", 7.03399, 1.71402, 5.31877, 1.2e-3, 0.931204,
-                                          0.870211)]
+    assert leakages == [["tt", 0.04202, 0.012, 0.03, 2e-5, 0.948, 0.870211],
+                        ["fast_hot_high", 7.03399, 1.71402, 5.31877, 1.2e-3, 0.931204, 0.870211]]
     rows = rst_table_rows("\n".join(datasheet.leakage_table(leakages)))
     assert rows[1] == ["fast_hot_high", "7.034", "1.714", "5.319", "0.0012", "0.931", "0.870"]
-
-
-def test_power_down_text_names_the_worst_corner(tmp_path):
-    leakages = [datasheet.Leakage("tt", 0.042, 0.012, 0.03, 2e-5, 0.948, 0.852),
-                datasheet.Leakage("fast_hot_high", 7.034, 1.714, 5.319, 1.2e-3, 0.931, 0.870),
-                datasheet.Leakage("slow", 2.1, 0.5, 1.6, 3e-3, 0.94, 0.861)]
-    config = datasheet.load(datasheet.CONFIG)
-    conditions = {corner["name"]: corner for corner in config["corner"]}
-    typical = datasheet.Value("pd_current_tt", "tt", 0.042, "uA")
-    words = " ".join(datasheet.power_down_text(leakages, typical, config, conditions, "extracted core"))
-    assert "at most 7.034 uA in power-down, at fast_hot_high (ff, 1.98 V, 125 C" in words
-    assert "allows 15 uA or less" in words
-    assert "At tt it draws 0.042 uA (pd_current_tt, 1 uA or less)" in words
-    assert "at most 0.003 uA, at slow (ibias_pd, 0.1 uA or less)" in words
-    assert "between 0.852 V and 0.948 V" in words
 
 
 @pytest.mark.parametrize("log, values, words", [
@@ -481,8 +439,7 @@ def wake_values(first, second):
 
 @pytest.mark.parametrize("first, second", [(612.4, 655.1), (655.1, 612.4)])
 def test_slowest_wake_up_of_each_corner_in_either_order(first, second):
-    picks = datasheet.wake_picks(wake_values(first, second), ["tt", "slow"])
-    rows = rst_table_rows("\n".join(datasheet.wake_table(picks, ["tt", "slow"])))
+    rows = rst_table_rows("\n".join(datasheet.wake_table(wake_values(first, second), ["tt", "slow"])))
     vicm = "0.95" if second > first else "0.85"
     assert rows[0] == ["tt"] + ["655.1", vicm] * 3
     assert rows[1] == ["slow"] + ["700", "0.85"] * 3
@@ -490,41 +447,12 @@ def test_slowest_wake_up_of_each_corner_in_either_order(first, second):
 
 def test_wake_up_missing_at_a_corner_fails():
     with pytest.raises(DataError, match="the wakeup row has no value at fast_hot_high"):
-        datasheet.wake_picks(wake_values(612.4, 655.1), ["tt", "slow", "fast_hot_high"])
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_wake_text_names_the_slowest_corner(order):
-    values = wake_values(612.4, 655.1)
-    values[2].value, values[5].value, values[8].value = 900.0, 300.0, 4.5
-    picks = datasheet.wake_picks(values[::order], ["tt", "slow"])
-    config = datasheet.load(datasheet.CONFIG)
-    conditions = {corner["name"]: corner for corner in config["corner"]}
-    words = " ".join(datasheet.wake_text(picks, {"wakeup": 5e-6, "wakeup_short": 20e-9}, ["tt", "slow"],
-                                         config, conditions, "extracted core"))
-    assert ("The slowest wake-up after 5 us of power-down is 900 ns, at slow (ss, 1.62 V, 125 C, res and "
-            "cap high) with the source common mode at 0.85 V, and the wakeup row allows 1000 ns or less") in words
-    assert "after a pd pulse of 20 ns is 655.1 ns, at tt" in words
-    assert "at most 655.1 mV from the amplifier's own, at tt with the source common mode at 0.95 V" in words
-
-
-@pytest.mark.parametrize("order", [["tt", "slow", "fast"], ["fast", "slow", "tt"]])
-def test_wake_corners_are_tt_and_the_slowest(order):
-    figures = {"tt": 612.0, "slow": 720.0, "fast": 480.0}
-    values = [datasheet.Value("wakeup", f"{name} vicm=0.85", figures[name], "ns") for name in order]
-    assert datasheet.wake_corners(values) == ["tt", "slow"]
-    figures["tt"] = 800.0
-    values = [datasheet.Value("wakeup", f"{name} vicm=0.85", figures[name], "ns") for name in order]
-    assert datasheet.wake_corners(values) == ["tt"]
+        datasheet.wake_table(wake_values(612.4, 655.1), ["tt", "slow", "fast_hot_high"])
 
 
 def test_release_names_from_the_post_command():
     config = datasheet.load(datasheet.CONFIG)
     assert datasheet.release_names(config) == ["ramp", "long", "short"]
-    assert datasheet.release_of(config, "wakeup") == "long"
-    assert datasheet.release_of(config, "wakeup_short") == "short"
-    with pytest.raises(DataError, match="wakeup_ramp reads wake.ramp_err_mv, not a wake-up time"):
-        datasheet.release_of(config, "wakeup_ramp")
     config["bench"] = [bench for bench in config["bench"] if bench["name"] != "wake"]
     with pytest.raises(DataError, match="no wake bench"):
         datasheet.release_names(config)
@@ -557,43 +485,102 @@ def write_wake(path, edges=PD_EDGES):
 
 
 def test_releases_of_a_known_wake_up(tmp_path):
-    found = datasheet.releases(write_wake(tmp_path / "wake.txt"), ["ramp", "long", "short"])
-    assert found["long"].held == pytest.approx(5e-6, rel=1e-4)
-    assert found["short"].held == pytest.approx(20e-9, rel=1e-3)
-    assert found["long"].end == pytest.approx(1.5e-6, rel=1e-4)
-    long = found["long"]
-    assert -long.time[0] == pytest.approx(9.5005e-6, abs=0.5e-9)
-    assert np.interp(-1e-9, long.time, long.output) == pytest.approx(0.1)
-    assert np.interp(TAU, long.time, long.output) == pytest.approx(-0.4 + 0.5 * np.exp(-1), rel=5e-3)
+    time, output, _, end = datasheet.release(write_wake(tmp_path / "wake.txt"), ["ramp", "long", "short"], "long")
+    assert end == pytest.approx(1.5e-6, rel=1e-4)
+    assert -time[0] == pytest.approx(9.5005e-6, abs=0.5e-9)
+    assert np.interp(-1e-9, time, output) == pytest.approx(0.1)
+    assert np.interp(TAU, time, output) == pytest.approx(-0.4 + 0.5 * np.exp(-1), rel=5e-3)
+    *_, short_end = datasheet.release(tmp_path / "wake.txt", ["ramp", "long", "short"], "short")
+    assert short_end == pytest.approx(12.5e-6 - 11.0205e-6, rel=1e-3)
 
 
 def test_wake_file_with_a_release_too_few_fails(tmp_path):
     path = write_wake(tmp_path / "wake.txt", PD_EDGES[:2])
     with pytest.raises(DataError, match="2 releases of pd, expected 3"):
-        datasheet.releases(path, ["ramp", "long", "short"])
+        datasheet.release(path, ["ramp", "long", "short"], "long")
 
 
 def test_missing_or_garbled_wake_file_fails(tmp_path):
     with pytest.raises(DataError, match="no such file"):
-        datasheet.releases(tmp_path / "wake.txt", ["ramp", "long", "short"])
+        datasheet.release(tmp_path / "wake.txt", ["ramp", "long", "short"], "long")
     path = write_wake(tmp_path / "wake.txt")
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:100] + [lines[100][:30]] + lines[101:]) + "\n")
     with pytest.raises(DataError, match="line 101"):
-        datasheet.releases(path, ["ramp", "long", "short"])
+        datasheet.release(path, ["ramp", "long", "short"], "long")
 
 
 def test_wake_up_plot_is_small(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "PLOTS", tmp_path / "plots")
-    found = datasheet.releases(write_wake(tmp_path / "wake.txt"), ["ramp", "long", "short"])
-    traces = {"tt vicm=0.85": replace(found["long"], wake_ns=602.0),
-              "slow vicm=0.95": replace(found["short"], wake_ns=371.0)}
+    path = write_wake(tmp_path / "wake.txt")
+    traces = {"tt vicm=0.85": (datasheet.release(path, ["ramp", "long", "short"], "long"), 602.0),
+              "slow vicm=0.95": (datasheet.release(path, ["ramp", "long", "short"], "short"), 371.0)}
     path = datasheet.plot_wake(traces,
                                "extracted core, synthetic")
     assert path == tmp_path / "plots" / "wakeup.png"
     assert 0 < path.stat().st_size <= datasheet.PLOT_BYTES
 
 
-@pytest.mark.parametrize("seconds, text", [(5e-6, "5 us"), (2.5e-6, "2.5 us"), (20e-9, "20 ns")])
-def test_duration_text(seconds, text):
-    assert datasheet.duration_text(seconds) == text
+# low-power mode
+
+def idle_run(tmp_path, printed):
+    spec = [{"name": "cm_error_idle", "figure": "idle.vocm_err_mv", "about": "at rest"},
+            {"name": "cm_error_idle_lp", "figure": "idle.vocm_err_mv", "about": "at rest with lp high"}]
+    values = []
+    for where, current in printed.items():
+        row = "cm_error_idle_lp" if "lp=1" in where else "cm_error_idle"
+        values.append(datasheet.Value(row, where, 1.0, "mV"))
+        folder = tmp_path / "eupnea" / "spec" / "idle" / values[-1].folder
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"lp_ua               =  {current:e}\n")
+    return datasheet.Run("eupnea", {"spec": spec}, REPORT, values, {})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lp_pin_current_of_each_mode_in_either_order(tmp_path, monkeypatch, order):
+    monkeypatch.setattr(datasheet, "RUNS", tmp_path)
+    printed = {"tt vicm=0.85": 9e-8, "slow vicm=0.85": -2e-7, "tt lp=1 vicm=0.85": 0.18,
+               "fast lp=1 vicm=0.95": 0.21}
+    found = datasheet.lp_pin(idle_run(tmp_path, dict(list(printed.items())[::order])))
+    assert (found["normal"].where, found["normal"].value) == ("slow vicm=0.85", -2e-7)
+    assert (found["lp"].where, found["lp"].value) == ("fast lp=1 vicm=0.95", 0.21)
+
+
+def test_lp_pin_current_that_was_not_printed_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "RUNS", tmp_path)
+    run = idle_run(tmp_path, {"tt vicm=0.85": 9e-8, "tt lp=1 vicm=0.85": 0.18})
+    (tmp_path / "eupnea" / "spec" / "idle" / "tt_lp_1_vicm_0.85" / "run.log").write_text("lp_ua = failed\n")
+    with pytest.raises(DataError, match="0 values of lp_ua"):
+        datasheet.lp_pin(run)
+
+
+def test_lp_pin_current_without_a_low_power_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "RUNS", tmp_path)
+    with pytest.raises(DataError, match="no run in each mode"):
+        datasheet.lp_pin(idle_run(tmp_path, {"tt vicm=0.85": 9e-8}))
+
+
+def test_low_power_rows_of_the_run():
+    config = datasheet.load(datasheet.CONFIG)
+    names = {spec["name"] for spec in config["spec"]}
+    rows = [row for normal, low, _ in datasheet.MODES for row in (normal, low) if row]
+    assert set(rows) <= names
+    assert {"mode_change", "lp_open_iq", "pd_current_lp"} <= set(rows)
+
+
+# page
+
+def test_page_with_a_figure_the_generator_does_not_give_fails():
+    assert datasheet.fill("at commit {commit}", {"commit": "765be8d"}) == "at commit 765be8d"
+    with pytest.raises(DataError, match="names 'settle_ns'"):
+        datasheet.fill("settles in {settle_ns} ns", {"commit": "765be8d"})
+
+
+def test_plot_that_does_not_say_its_run_fails(tmp_path):
+    from PIL import Image
+    path = tmp_path / "track.png"
+    with pytest.raises(DataError, match="track.png"):
+        datasheet.plot_description(path)
+    Image.new("RGB", (4, 4)).save(path)
+    with pytest.raises(DataError, match="does not say what it was drawn from"):
+        datasheet.plot_description(path)
