@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pages import ROOT, Value, list_table, load, paragraph, read_report, read_table, read_values
+from pages import ROOT, Value, list_table, load, read_report, read_table, read_values
 
 from eupnea import model, wake
 from eupnea.settling import window_mean
