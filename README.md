@@ -27,7 +27,7 @@ supply do, and the cascodes take up the rest of the window below vo1.
                  +------------------ Rf 16k ------------------+
                          vbn vbp  pd pdb         ^ vcmfb
  ibias --[ bias ]--+                             |
- pd ------[ inv ]--+   [ cmfb: RCM, CCM, 5T OTA ]+ <- outp, outm, vocm
+ pd, lp --[ gates ]+   [ cmfb: RCM, CCM, OTA   ]+ <- outp, outm, vocm
 ```
 
 ## Results
