@@ -30,7 +30,7 @@ Fix
 The replica bleed MC1 and MC2 and the output devices M11 and M13 are at L 0.85. The
 longer channel raises VSG(MC) at the same current, so vo1 rests lower and the loads keep
 their VSD through the step, and the 1:4 replica ratio is unchanged. The output-stage
-current rises by about 2% (idle at fs_hot_high with lp high, schematic). In the run of every configuration at commit 765be8d (extracted)
+current rises by about 2% (idle at fs_hot_high with lp high, schematic). In the run of every configuration at commit bc152e0 (extracted)
 M3 and M4 keep 68.7 mV at fs_hot_high with lp high, and the least headroom with lp high is
 62.6 mV (MA2c, fast_hot_high). The lower vo1 costs the first-stage cascodes some room in
 the normal mode, so the halves of the cascode diode went from L 0.7 to L 0.5 to lower

@@ -19,7 +19,7 @@ Fix
 ---
 Rz1 and Rz2 went from L 5.5 to L 6.84 (1.54 to 1.85 kOhm at tt), the value that the Rz
 sweep had shown to agree at every corner. The zero then damps the ring below the band at
-fast and fs_cold. In the run of every configuration at commit 765be8d the model agrees
+fast and fs_cold. In the run of every configuration at commit bc152e0 the model agrees
 within 14.5% (fs_hot_high), the worst settling is 54.2 ns (sf_hot) against 50.7 ns before,
 and the differential margin is at least 66.6 degrees. The zero resistor now hangs 1.5 um
 below the column centre in the layout, because its longer body put its upper end on the

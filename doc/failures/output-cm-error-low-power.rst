@@ -30,7 +30,7 @@ needs it. A wider mirror (W 16) then raised nd at sf_hot, and a shorter pair (L 
 back the output loop's margin, since the cascodes now set the gain. In the schematic run
 of every corner in both modes (the sizes of commit ba4cd07, ``signoff sim ... headroom cm2 idle
 --at lp=0,1 --schematic``) the error lies between -3.06 and +1.10 mV and the output loop
-keeps 51.9 degrees or more. Every OTA device keeps more than 50 mV of VDS - VDSAT. In the run of every configuration at commit 765be8d (extracted)
+keeps 51.9 degrees or more. Every OTA device keeps more than 50 mV of VDS - VDSAT. In the run of every configuration at commit bc152e0 (extracted)
 the error with lp high is at most -3.08 mV at rest and -2.36 mV after a step, both at
 fs_hot_high, and the output loop keeps 54.4 degrees with lp high and 55.8 degrees in the
 normal mode.

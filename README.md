@@ -33,7 +33,7 @@ supply do, and the cascodes take up the rest of the window below vo1.
 ## Results
 
 The figures below come from `make signoff` (`signoff run` on every configuration in
-signoff/) at commit 765be8d on 2026-12-26, whose tables are
+signoff/) at commit bc152e0 on 2026-12-26, whose tables are
 build/signoff/NAME/spec/table.md. ed_core, ed_bias, ed_rnet and eupnea_drive ended SIGNOFF
 PASS. eupnea ended SIGNOFF OPEN: every row was met, and the one item that failed is the
 planted fault ota_header_left_out, which the cascoded OTA no longer lets through to any
@@ -117,7 +117,7 @@ and Rz at 1.85 kOhm. The table compares the run that signed off the drawn macro 
 0feb6e3) with the run named above, both with every cell extracted, over the same twelve
 corners.
 
-| Row | Before the low-power mode (0feb6e3) | With it (765be8d) |
+| Row | Before the low-power mode (0feb6e3) | With it (bc152e0) |
 |---|---|---|
 | settling | 50.7 ns (sf_hot) | 54.2 ns (sf_hot) |
 | pm_differential | 67.2 deg (fs_cold) | 66.6 deg (fs_cold) |
@@ -255,7 +255,7 @@ Both modes from the run named under Results (extracted unless the row says other
 | Quantity | Limit | Normal | lp high |
 |---|---|---|---|
 | supply current, tt | 1.8 mA; 0.6 mA in lp | 1.04 mA | 0.542 mA |
-| output-stage current (30 mismatch samples) | 480 to 720 uA; 240 to 360 uA in lp | 567.8 to 668.4 uA | 299.8 to 337.4 uA |
+| output-stage current (30 mismatch samples) | 480 to 720 uA; 240 to 360 uA in lp | 567.8 to 668.4 uA | 275.7 to 357.9 uA |
 | 0.1% settling, 1.2 Vppd into 2 pF | 100 ns; 200 ns in lp | 54.2 ns (sf_hot) | 84.4 ns (sf_hot) |
 | gain | -4.2 to -3.8 V/V | -3.937 (fs_hot_high) | -3.930 (fs_hot_high) |
 | differential phase margin | 55 deg | 66.6 deg (fs_cold) | 68.8 deg (fs_cold) |
@@ -267,6 +267,9 @@ Both modes from the run named under Results (extracted unless the row says other
 | output common mode 100 ns after a step edge | 5 mV either way | -2.06 mV (fs_hot_high) | -2.36 mV (fs_hot_high) |
 | headroom (schematic core) | 50 mV | 52.8 mV (sf_hot) | 62.6 mV (fast_hot_high) |
 | ADC sampling network, both reset cases | 0.15 mV | 0.0061 mV, 100 ns track | 0.0017 mV, 200 ns track |
+
+The output-stage current with lp high comes within 2.1 uA of its 360 uA limit at fast_hot
+(mismatch sample 16), where the normal mode has 52 uA to spare.
 
 A change of lp moves vbn through RF and CF, and the currents follow.
 mode_change, run at every corner with the output holding -0.4 V, measures from each lp
