@@ -1,40 +1,14 @@
 * Eupnea-drive idle with the lp pin left open: the currents must be those of the normal mode
 .include cells.spice
+.include rails.spice
 .include dut.spice
 .include initial_guess.spice
 
 .param vdd=1.8
 .param vicm=0.9
+.include rest.spice
 
-* supplies, references and pd as in every bench, but nothing on lp
-vdd vdd 0 {vdd}
-vddo vddo 0 {vdd}
-vocm vocm 0 0.9
-iref nref 0 20u
-.include bias_source.spice
-vpd pdin 0 0
-rpd pdin pd 1k
-
-vsp sp 0 {vicm}
-vsm sm 0 {vicm}
-
-* currents from a transient, not from an operating point
-* The print step also caps the time step. 50 ns is enough at rest, because ngspice
-* still shortens the step wherever a node moves.
-.save i(vdd) i(vddo) i(vbsupply) i(vbias) v(outp) v(outm) v(xdut.vip) v(xdut.vim) v(lp)
-.tran 50n 4u
-.meas tran idd_a avg i(vdd) from=3.5u to=4u
-.meas tran iddo_a avg i(vddo) from=3.5u to=4u
-.meas tran source_a avg i(vbsupply) from=3.5u to=4u
-.meas tran pin_a avg i(vbias) from=3.5u to=4u
-.meas tran vocp avg v(outp) from=3.5u to=4u
-.meas tran vocn avg v(outm) from=3.5u to=4u
-.meas tran vinp avg v(xdut.vip) from=3.5u to=4u
-.meas tran vinm avg v(xdut.vim) from=3.5u to=4u
-* the IP's supply pins and the bias current it draws, less the bias source's own reference branch
-.meas tran idd_ma param='(pin_a - source_a - idd_a - iddo_a)*1e3'
-.meas tran iq_ua param='-iddo_a*1e6'
-.meas tran vos_mv param='(vinm - vinp)*1e3'
+* nothing drives lp
+.save v(lp)
 .meas tran lp_v avg v(lp) from=3.5u to=4u
-.meas tran vocm_err_mv param='((vocp + vocn)/2 - 0.9)*1e3'
 .end

@@ -1,18 +1,11 @@
 * Eupnea-drive mode change: lp raised and lowered while the output holds -0.4 V
 .include cells.spice
+.include rails.spice
 .include dut.spice
 .include initial_guess.spice
 
 .param vdd=1.8
 .param vicm=0.9
-
-vdd vdd 0 {vdd}
-vddo vddo 0 {vdd}
-vocm vocm 0 0.9
-iref nref 0 20u
-.include bias_source.spice
-vpd pdin 0 0
-rpd pdin pd 1k
 
 * lp from the system's logic: high at 1 us, low again at 3 us, 1 ns edges
 vlp lpin 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0)

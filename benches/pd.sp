@@ -14,9 +14,7 @@ iref nref 0 20u
 * pd high from the system's logic, and a static input for -0.4 V out
 vpd pdin 0 {vdd}
 rpd pdin pd 1k
-.param lp=0
-vlp lpin 0 {lp*vdd}
-rlp lpin lp 1k
+.include lp_pin.spice
 vsp sp 0 {vicm+0.05}
 vsm sm 0 {vicm-0.05}
 

@@ -17,9 +17,7 @@ vsp sp 0 pwl(0 {vicm-vstep/4} 100n {vicm-vstep/4} 101n {vicm+vstep/4})
 vsm sm 0 pwl(0 {vicm+vstep/4} 100n {vicm+vstep/4} 101n {vicm-vstep/4})
 vpd pdin 0 pwl(0 0 105n 0 106n {vdd} 1.105u {vdd} 1.106u 0)
 rpd pdin pd 1k
-.param lp=0
-vlp lpin 0 {lp*vdd}
-rlp lpin lp 1k
+.include lp_pin.spice
 
 .tran 1n 2.6u
 

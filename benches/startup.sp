@@ -13,9 +13,7 @@ vocm vocm 0 pwl(0 0 1u 0.9)
 .include bias_source.spice
 vpd pdin 0 0
 rpd pdin pd 1k
-.param lp=0
-vlp lpin 0 {lp*vdd}
-rlp lpin lp 1k
+.include lp_pin.spice
 
 vsp sp 0 {vicm+0.05}
 vsm sm 0 {vicm-0.05}

@@ -16,9 +16,7 @@ vocm vocm 0 pwl(0 0 1u 0.9)
 vpd pdin 0 pwl(0 0 1u {vdd} 3u {vdd} 3.001u 0 4.5u 0 4.501u {vdd} 9.5u {vdd} 9.501u 0
 + 11u 0 11.001u {vdd} 11.02u {vdd} 11.021u 0)
 rpd pdin pd 1k
-.param lp=0
-vlp lpin 0 {lp*vdd}
-rlp lpin lp 1k
+.include lp_pin.spice
 
 vsp sp 0 {vicm+0.05}
 vsm sm 0 {vicm-0.05}

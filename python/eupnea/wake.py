@@ -4,12 +4,13 @@ The wrdata file holds three real vectors in this order: v(outp,outm), the
 output common mode, and v(pd) at the pin. Each falling edge of pd (its
 crossing of the mid level) starts an interval that ends at the next rising
 edge or at the end of the data. With --edges both, every edge of the pin
-starts an interval that ends at the next edge, as for a mode pin such as lp. The settled output is the time average over
-the last --final seconds of the interval. The wake-up time runs from the pd
-edge until the differential output stays inside --band of that value and the
-common mode inside --cm-band of --vocm. It is given only when the settled
-state lies within --state of the amplifier's own (--target differential and
---vocm common mode), since an output stuck at a rail also stops moving.
+starts an interval that ends at the next edge, as for a mode pin such as lp.
+The settled output is the time average over the last --final seconds of the
+interval. The wake-up time runs from the pd edge until the differential output
+stays inside --band of that value and the common mode inside --cm-band of
+--vocm. It is given only when the settled state lies within --state of the
+amplifier's own (--target differential and --vocm common mode), since an
+output stuck at a rail also stops moving.
 """
 
 import sys
