@@ -41,8 +41,9 @@ def run_bench_on_stand_in(folder, bench, stand_in):
     """Run benches/BENCH.sp in FOLDER with STAND_IN as its cells; return the log and the printed figures."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    for name in (f"{bench}.sp", "dut.spice", "bias_source.spice"):
-        shutil.copy(ROOT / "benches" / name, folder)
+    shutil.copy(ROOT / "benches" / f"{bench}.sp", folder)
+    for fixture in (ROOT / "benches").glob("*.spice"):
+        shutil.copy(fixture, folder)
     (folder / "cells.spice").write_text(kit_models() + stand_in)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
